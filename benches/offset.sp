@@ -1,0 +1,41 @@
+* lazyslope offset bench: zero input, untrimmed, both ranges
+* ----------------------------------------------------------------------
+* offset.sp   time offset at zero input in both ranges
+* ----------------------------------------------------------------------
+.include ../ip/vtc_core.sp
+.include ../ip/lazyslope.sp
+.include harness.sp
+
+.param vdd=1.2
+.param period=2.5n
+.param switch='4*period-0.32*period'
+
+* supply, clock and zero input
+VDD    vdd    0  {vdd}
+VCLK   clks   0  pulse(0 {vdd} 0 50p 50p {period/2-50p} {period})
+VINP   inps   0  0.6
+VINN   inns   0  0.6
+
+* range 1 for cycles 0 to 3, range 2 from cycle 4
+VRANGE range  0  pwl(0 0 {switch} 0 {switch+50p} {vdd})
+
+* gain code 100, trim code 10000
+VGAIN2 gain2  0  {vdd}
+VGAIN1 gain1  0  0
+VGAIN0 gain0  0  0
+VTRIM4 trim4  0  {vdd}
+VTRIM3 trim3  0  0
+VTRIM2 trim2  0  0
+VTRIM1 trim1  0  0
+VTRIM0 trim0  0  0
+
+XBENCH vdd 0 inps inns clks range gain2 gain1 gain0 trim4 trim3 trim2 trim1 trim0 outp outn harness
+
+.control
+save v(outp) v(outn)
+tran 5p 15n
+set wr_singlescale
+set wr_vecnames
+wrdata offset.txt v(outp) v(outn)
+.endc
+.end

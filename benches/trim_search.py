@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# trim_search.py   coarse gain then delay trim search, both ranges
+# ----------------------------------------------------------------------
+import argparse
+import sys
+
+from lazyslope import measure, search, testbench
+from lazyslope.ngspice import SimulationError
+
+PERIOD = 2.5e-9
+LEAD = 3
+SLOTS = 4
+LEVELS = 3
+TRIALS = 6
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--step", type=float, default=5e-12)
+    step = parser.parse_args().step
+
+    # Three staircase levels per gain trial keep this bench short. The
+    # nine-level gain is reported by convert_r1 and convert_r2.
+    slot_length = 1 + LEVELS
+    part_length = SLOTS * slot_length + 2 * TRIALS
+    starts = {1: LEAD, 2: LEAD + part_length + 1}
+    slots = {number: [search.staircase(testbench.RANGES[number]["span"], first + slot_length * slot, LEVELS)
+                      for slot in range(SLOTS)] for number, first in starts.items()}
+    levels = [level for number in (1, 2) for slot in slots[number] for level in slot]
+    end = (starts[2] + part_length + 1) * PERIOD
+    session = search.Session("trim_search", testbench.Stimulus(PERIOD, levels), 1, end, step)
+
+    residuals = {}
+    for number, first in starts.items():
+        if number == 2:
+            session.set_range(2)
+        gain, _ = search.run_gain_search(session, slots[number], testbench.RANGES[number]["target"])
+        trim, offsets = search.run_trim_search(session, first + SLOTS * slot_length, TRIALS)
+        residuals[number] = offsets[trim] * 1e12
+        print(f"gain_code_r{number} = {gain}")
+        print(f"trim_code_r{number} = {trim}")
+        print(f"residual_r{number}_ps = {residuals[number]:.3f}")
+        session.set_code("vtrim", 16, search.TRIM_BITS)
+    session.finish(["v(outp)", "v(outn)"])
+    print(f"residual_ps = {measure.larger(residuals[1], residuals[2]):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError) as error:
+        sys.exit(f"trim_search: {error}")

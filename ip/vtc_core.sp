@@ -1,0 +1,45 @@
+* ----------------------------------------------------------------------
+* vtc_core.sp   one half-channel of the shrink-sampling VTC
+* ----------------------------------------------------------------------
+.subckt vtc_core VDD VSS IN PH1 PH1B PH2 PH2B VB RANGE GAIN2 GAIN1 GAIN0 S
+
+* sampling onto C1
+XS1   VDD  VSS  IN  a  PH1  PH1B  bootswitch
+XC1A  a    VSS  cap_cmim  w=4.03u  l=4.03u  $ C1, 4 units
+XC1B  a    VSS  cap_cmim  w=4.03u  l=4.03u
+XC1C  a    VSS  cap_cmim  w=4.03u  l=4.03u
+XC1D  a    VSS  cap_cmim  w=4.03u  l=4.03u
+
+* charge sharing into C2 and X
+XS2   VDD  VSS  a   y  PH2  PH2B  bootswitch
+XC2   VDD  VSS  x   y  RANGE  PH1  c2bank
+XCPA  x    VSS  cap_cmim  w=4.03u  l=4.03u  $ Cp, 2 units plus about 50 fF of devices
+XCPB  x    VSS  cap_cmim  w=4.03u  l=4.03u
+
+* reset in PH1
+XMRX  x    PH1  VSS  VSS  sg13_lv_nmos  w=2u    l=0.13u  $ clears 250 fF from 0.8 V in 0.2 ns
+XMRY  y    PH1  VSS  VSS  sg13_lv_nmos  w=1u    l=0.13u  $ clears Y from 1.1 V in 0.2 ns
+
+* ramp and sensing
+XSRC  VDD  VSS  x   VB  enb  GAIN2  GAIN1  GAIN0  csource
+XSEN  VDD  VSS  x   S   sense
+
+* source stop after the crossing
+* The source is switched off about 60 ps after S falls, which holds X
+* near 0.6 V and Y under 1.2 V for the rest of PH2.
+XMD1P  sb   S    VDD  VDD  sg13_lv_pmos  w=0.5u  l=0.13u  $ small load on S
+XMD1N  sb   S    VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u  $ small load on S
+XMD2P  sd   sb   VDD  VDD  sg13_lv_pmos  w=0.5u  l=0.13u  $ delay stage
+XMD2N  sd   sb   VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u  $ delay stage
+XMNAP1 enb  PH2  VDD  VDD  sg13_lv_pmos  w=1u    l=0.13u  $ enable NAND pull-up
+XMNAP2 enb  sd   VDD  VDD  sg13_lv_pmos  w=1u    l=0.13u  $ enable NAND pull-up
+XMNAN1 enb  PH2  stack VSS  sg13_lv_nmos  w=1u    l=0.13u  $ enable NAND pull-down
+XMNAN2 stack sd   VSS  VSS  sg13_lv_nmos  w=1u    l=0.13u  $ enable NAND pull-down
+
+* estimated wire loads
+XWA   a    VSS  cparasitic  c=3f
+XWY   y    VSS  cparasitic  c=3f
+XWX   x    VSS  cparasitic  c=5f
+XWS   S    VSS  cparasitic  c=3f
+
+.ends vtc_core

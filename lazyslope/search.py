@@ -1,0 +1,127 @@
+# ----------------------------------------------------------------------
+# search.py   coarse gain and delay trim searches
+# ----------------------------------------------------------------------
+import sys
+
+import numpy as np
+
+from . import measure, testbench
+from .ngspice import Ngspice
+
+GAIN_BITS = 3
+TRIM_BITS = 5
+
+
+def successive(trial, width, keep):
+    """Successive approximation over a monotonic code, then the nearer of
+    the last code and the one above it.
+
+    trial(code) returns a figure; keep(figure) says the bit stays set.
+    Returns the chosen code and every figure measured, by code.
+    """
+    figures, code = {}, 0
+
+    def measured(candidate):
+        if candidate not in figures:
+            figures[candidate] = trial(candidate)
+        return figures[candidate]
+
+    for bit in reversed(range(width)):
+        if keep(measured(code | 1 << bit)):
+            code |= 1 << bit
+    return code, figures, measured
+
+
+def gain_code(trial, target):
+    """Gain code whose gain is nearest the target. A larger code adds
+    source current, so the gain falls as the code rises."""
+    code, figures, measured = successive(trial, GAIN_BITS, lambda gain: gain > target)
+    candidates = [code] + [code + 1] * (code < 2 ** GAIN_BITS - 1)
+    return min(candidates, key=lambda candidate: abs(measured(candidate) - target)), figures
+
+
+def trim_code(trial):
+    """Trim code whose time offset is nearest zero. A larger code delays
+    OUTP, so the offset falls as the code rises."""
+    code, figures, measured = successive(trial, TRIM_BITS, lambda offset: offset > 0)
+    candidates = [code] + [code + 1] * (code < 2 ** TRIM_BITS - 1)
+    return min(candidates, key=lambda candidate: abs(measured(candidate))), figures
+
+
+# ----------------------------------------------------------------------
+# converter runs with codes changed inside one transient
+# ----------------------------------------------------------------------
+
+class Session:
+    """One transient of the converter, paused at the end of each trial."""
+
+    def __init__(self, name, stimulus, range_number, end, step, saves=()):
+        at = testbench.corner()
+        self.volts, self.folder, self.period = at["vdd"], at["folder"], stimulus.period
+        self.stimulus, self.end, self.step = stimulus, end, step
+        deck = testbench.deck(self.folder / f"{name}.sp", self.volts, stimulus, range_number,
+                              end=end, saves=saves)
+        self.simulator = Ngspice(deck, self.folder / f"{name}.log")
+
+    def set_code(self, prefix, code, width):
+        for index, bit in enumerate(testbench.bits(code, width)):
+            self.simulator.alter(f"{prefix}{width - 1 - index}", bit * self.volts)
+
+    def set_range(self, range_number):
+        self.simulator.alter("vrange", testbench.RANGES[range_number]["pin"] * self.volts)
+
+    def delays(self, cycles):
+        """Run through the given cycles and return dt of each."""
+        self.simulator.run_until((cycles[-1] + 0.8) * self.period, self.step, self.end)
+        waves = self.simulator.waves(self.folder / "trial.txt", ["v(outp)", "v(outn)"])
+        return measure.time_differences(waves["time"], waves["v(outp)"], waves["v(outn)"], self.volts / 2,
+                                        [cycle * self.period for cycle in cycles], self.period)
+
+    def finish(self, names):
+        self.simulator.run_until(self.end, self.step, self.end)
+        waves = self.simulator.waves(self.folder / "record.txt", names, end=self.end * 0.999)
+        self.simulator.close()
+        return waves
+
+
+def staircase(span, first_cycle, levels):
+    """Differential levels across 90% of full scale, one a cycle, after one settling cycle."""
+    volts = 0.9 * span * (np.arange(levels) / (levels - 1) - 0.5)
+    return [(first_cycle + 1 + index, value) for index, value in enumerate(volts)]
+
+
+def run_gain_search(session, slots, target):
+    """Coarse gain search, one staircase slot a trial. Unused slots repeat the chosen code."""
+    used = []
+
+    def trial(code):
+        levels = slots[len(used)]
+        session.set_code("vgain", code, GAIN_BITS)
+        gain = measure.gain([volts for _, volts in levels], session.delays([cycle for cycle, _ in levels]))
+        used.append(code)
+        print(f"gain code {code}: {gain * 1e12:.2f} ps/V", file=sys.stderr)
+        return gain
+
+    code, gains = gain_code(trial, target)
+    while len(used) < len(slots):
+        gains[code] = trial(code)
+    session.set_code("vgain", code, GAIN_BITS)
+    return code, gains
+
+
+def run_trim_search(session, first_cycle, trials):
+    """Delay trim search at zero input, two cycles a trial. Unused trials repeat the chosen code."""
+    used = []
+
+    def trial(code):
+        cycle = first_cycle + 2 * len(used)
+        session.set_code("vtrim", code, TRIM_BITS)
+        offset = session.delays([cycle + 1])[0]
+        used.append(code)
+        print(f"trim code {code:05b}: {offset * 1e12:.2f} ps", file=sys.stderr)
+        return offset
+
+    code, offsets = trim_code(trial)
+    while len(used) < trials:
+        offsets[code] = trial(code)
+    return code, offsets

@@ -1,0 +1,96 @@
+# ----------------------------------------------------------------------
+# testbench.py   converter testbench decks for the command benches
+# ----------------------------------------------------------------------
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+STDCELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+COMMON_MODE = 0.6
+EDGE = 50e-12
+RANGES = {1: {"span": 1.0, "target": 320e-12, "pin": 0}, 2: {"span": 0.5, "target": 640e-12, "pin": 1}}
+LEAF_CELLS = ["pulsegen", "biasgen", "bootswitch", "c2bank", "csource", "sense", "trim", "outbuf"]
+
+
+def corner():
+    """The corner that signoff runs the bench at."""
+    try:
+        return {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+                "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+                "folder": Path(os.environ["SIGNOFF_DIR"])}
+    except KeyError as missing:
+        raise SystemExit(f"not run by signoff: {missing} is not set") from None
+
+
+def bits(code, width):
+    return [(code >> bit) & 1 for bit in reversed(range(width))]
+
+
+@dataclass
+class Stimulus:
+    """Differential input: a piecewise-linear part, and a sine of peak
+    amplitude sine_amplitude (differential) that starts at sine_start."""
+
+    period: float
+    levels: list = field(default_factory=list)       # (cycle, differential volts)
+    sine_amplitude: float = 0.0
+    sine_frequency: float = 0.0
+    sine_start: float = 0.0
+
+    def change_time(self, cycle):
+        """Inputs change in the track phase, well before the sampling edge of their cycle."""
+        return cycle * self.period - 0.32 * self.period
+
+    def pwl(self, sign):
+        points, value = [(0.0, 0.0)], 0.0
+        for cycle, volts in self.levels:
+            at = self.change_time(cycle)
+            points += [(at, value), (at + EDGE, sign * volts / 2)]
+            value = sign * volts / 2
+        if self.sine_amplitude:
+            points += [(self.sine_start, value), (self.sine_start + EDGE, 0.0)]
+        return " ".join(f"{time:.6e} {volts:.6f}" for time, volts in points)
+
+
+def deck(path, volts, stimulus, range_number, gain_code=4, trim_code=16, end=None, saves=(),
+         supply_ramp=None, header=None, netlist=None):
+    """Write the converter testbench. Code and range pins are DC sources that alter can change.
+
+    The header (models, temperature) and the netlist of the leaf cells are
+    signoff's unless given. saves=None keeps every node.
+    """
+    header = header or corner()["header"]
+    netlist = netlist or corner()["netlist"]
+    period = stimulus.period
+    pins = {"vrange": RANGES[range_number]["pin"] * volts}
+    pins |= {f"vgain{2 - index}": bit * volts for index, bit in enumerate(bits(gain_code, 3))}
+    pins |= {f"vtrim{4 - index}": bit * volts for index, bit in enumerate(bits(trim_code, 5))}
+    supply = f"pwl(0 0 {supply_ramp:.4e} {volts})" if supply_ramp else f"dc {volts}"
+    sine = ""
+    if stimulus.sine_amplitude:
+        sine = f"sin(0 {{sign}}{stimulus.sine_amplitude / 2:.6f} {stimulus.sine_frequency:.8e} {stimulus.sine_start + EDGE:.6e})"
+    lines = [
+        "* lazyslope converter testbench",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/ip/vtc_core.sp",
+        f".include {ROOT}/ip/lazyslope.sp",
+        f".include {ROOT}/benches/harness.sp",
+        f".include {STDCELLS}",
+        "",
+        f"vdd    vdd   0  {supply}",
+        f"vclk   clks  0  pulse(0 {volts} 0 {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})",
+        f"vcmp   cmp   0  {COMMON_MODE}",
+        f"vstp   stp   cmp  pwl({stimulus.pwl(+1)})",
+        f"vsinp  inps  stp  {sine.format(sign='')}" if sine else "vsinp  inps  stp  0",
+        f"vcmn   cmn   0  {COMMON_MODE}",
+        f"vstn   stn   cmn  pwl({stimulus.pwl(-1)})",
+        f"vsinn  inns  stn  {sine.format(sign='-')}" if sine else "vsinn  inns  stn  0",
+    ]
+    lines += [f"{name:<7}{name[1:]:<6} 0  dc {value:g}" for name, value in pins.items()]
+    lines += [
+        "xbench vdd 0 inps inns clks range gain2 gain1 gain0 trim4 trim3 trim2 trim1 trim0 outp outn harness",
+        "", "" if saves is None else f".save v(outp) v(outn) i(vdd) {' '.join(saves)}", ".end", ""]
+    Path(path).write_text("\n".join(lines))
+    return Path(path)

@@ -1,0 +1,148 @@
+# ----------------------------------------------------------------------
+# test_measure.py   measurement code against known answers
+# ----------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lazyslope import measure, search
+
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = 2.5e-9
+STARTS = [cycle * PERIOD for cycle in range(4)]
+
+
+def outputs(name, end=None):
+    return measure.read_waves(CASES / name, ["v(outp)", "v(outn)"], end=end)
+
+
+# THD
+def test_thd_of_known_tone():
+    samples = np.loadtxt(CASES / "tone_h3.txt")
+    assert measure.thd_db(samples, 31) == pytest.approx(-50.0, abs=0.1)
+
+
+def test_thd_folds_harmonics_into_first_zone():
+    assert measure.harmonic_bins(31, 64) == [2, 29, 4, 27, 6, 25, 8, 23]
+
+
+def test_thd_of_pure_tone_is_far_down():
+    samples = np.sin(2 * np.pi * 31 * np.arange(64) / 64)
+    assert measure.thd_db(samples, 31) < -200
+
+
+def test_thd_refuses_empty_bin():
+    with pytest.raises(measure.MeasureError):
+        measure.thd_db(np.zeros(64), 31)
+
+
+# edge times and gain
+def test_time_differences_of_known_edges():
+    waves = outputs("outputs_good.txt", end=4 * PERIOD)
+    delays = measure.time_differences(waves["time"], waves["v(outp)"], waves["v(outn)"], 0.6, STARTS, PERIOD)
+    assert delays * 1e12 == pytest.approx([10, 20, 30, 40], abs=0.01)
+
+
+def test_swapped_outputs_swap_the_sign():
+    waves = outputs("outputs_good.txt")
+    delays = measure.time_differences(waves["time"], waves["v(outn)"], waves["v(outp)"], 0.6, STARTS, PERIOD)
+    assert delays * 1e12 == pytest.approx([-10, -20, -30, -40], abs=0.01)
+
+
+def test_gain_of_swapped_polarity_changes_sign():
+    inputs = np.linspace(-0.45, 0.45, 9)
+    delays = 320e-12 * inputs + 3e-12
+    assert measure.gain(inputs, delays) == pytest.approx(320e-12, rel=1e-9)
+    assert measure.gain(-inputs, delays) == pytest.approx(-320e-12, rel=1e-9)
+
+
+def test_doubled_gain_doubles():
+    inputs = np.linspace(-0.45, 0.45, 9)
+    delays = 320e-12 * inputs + 1e-15 * inputs ** 3
+    assert measure.gain(inputs, 2 * delays) == pytest.approx(2 * measure.gain(inputs, delays), rel=1e-9)
+
+
+def test_gain_needs_two_inputs():
+    with pytest.raises(measure.MeasureError):
+        measure.gain([0.1, 0.1], [1e-12, 2e-12])
+
+
+def test_conversions_counts_clean_cycles():
+    waves = outputs("outputs_good.txt")
+    assert measure.conversions(waves["time"], waves["v(outp)"], waves["v(outn)"], 0.6, STARTS, PERIOD) == 4
+
+
+def test_conversions_misses_a_cycle_without_edges():
+    waves = outputs("outputs_good.txt")
+    outp = np.where(waves["time"] < PERIOD, 0.0, waves["v(outp)"])
+    assert measure.conversions(waves["time"], outp, waves["v(outn)"], 0.6, STARTS, PERIOD) == 3
+    with pytest.raises(measure.MeasureError):
+        measure.time_differences(waves["time"], outp, waves["v(outn)"], 0.6, STARTS, PERIOD)
+
+
+# broken inputs
+def test_missing_waveform_fails():
+    with pytest.raises(measure.MeasureError, match="no waveform file"):
+        outputs("absent.txt")
+
+
+def test_garbled_waveform_fails():
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        outputs("outputs_garbled.txt")
+
+
+def test_truncated_waveform_fails():
+    with pytest.raises(measure.MeasureError, match="record ends"):
+        outputs("outputs_truncated.txt", end=4 * PERIOD)
+
+
+def test_unknown_column_fails():
+    with pytest.raises(measure.MeasureError, match="no column"):
+        measure.read_waves(CASES / "outputs_good.txt", ["v(outx)"])
+
+
+# worst of two and settling
+@pytest.mark.parametrize("first, second, expected", [
+    (-6.0, 1.0, -6.0), (1.0, -6.0, -6.0), (2.0, 5.0, 5.0), (5.0, 2.0, 5.0), (-3.0, -7.0, -7.0), (-7.0, -3.0, -7.0)])
+def test_larger_keeps_sign_of_larger_magnitude(first, second, expected):
+    assert measure.larger(first, second) == expected
+
+
+def test_settling_cycle_of_known_trace():
+    assert measure.settle_cycles(np.loadtxt(CASES / "boot_settles.txt")) == 6
+
+
+def test_trace_that_never_settles_prints_25():
+    assert measure.settle_cycles(np.loadtxt(CASES / "boot_never.txt")) == 25
+
+
+def test_settled_at_wrong_voltage_prints_25():
+    values = np.loadtxt(CASES / "boot_settles.txt")
+    assert measure.settle_cycles(values, reference=1.19) == 6
+    assert measure.settle_cycles(values * 0.5, reference=1.19) == 25
+
+
+def test_settling_needs_24_cycles():
+    with pytest.raises(measure.MeasureError):
+        measure.settle_cycles(np.ones(10))
+
+
+def test_power_of_known_current():
+    time = np.linspace(0, 10e-9, 101)
+    assert measure.power_mw(time, -1e-3 * np.ones_like(time), 1.2) == pytest.approx(1.2)
+
+
+# searches
+@pytest.mark.parametrize("gain_at_zero", [400e-12, 330e-12, 300e-12])
+def test_gain_search_picks_nearest_code(gain_at_zero):
+    gains = {code: gain_at_zero * (1 - 0.06 * code) for code in range(8)}
+    code, _ = search.gain_code(gains.__getitem__, 320e-12)
+    assert code == min(gains, key=lambda key: abs(gains[key] - 320e-12))
+
+
+@pytest.mark.parametrize("offset", [-50e-12, -7e-12, 0.4e-12, 12e-12, 44e-12])
+def test_trim_search_picks_smallest_residual(offset):
+    residuals = {code: offset - 3.7e-12 * (code - 16) for code in range(32)}
+    code, _ = search.trim_code(residuals.__getitem__)
+    assert code == min(residuals, key=lambda key: abs(residuals[key]))
