@@ -6,14 +6,17 @@ CONFIG  := signoff/lazyslope.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: typ test pytest stress signoff halving coupling timing cases clean
+.PHONY: typ test setup pytest stress signoff halving coupling crossings timing cases clean
 
 # converter at typical
-typ:
+typ: setup
 	signoff sim $(CONFIG) convert_r1 convert_r2 --corner typ -j 2
 
 # what CI runs
-test: pytest stress signoff
+test: setup pytest stress signoff
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore pytest numpy
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -42,3 +45,8 @@ cases:
 
 clean:
 	rm -rf build
+
+# crossings, outside CI, before the corners are closed
+CROSSINGS := slow_hot,fast_cold_low,fast_hot_low,typ_wcs_high,typ_bcs_low
+crossings:
+	signoff sim runs/crossings.toml trim_range startup --corner $(CROSSINGS) --out build/crossings -j 4

@@ -10,7 +10,9 @@ import numpy as np
 from lazyslope import measure, search, testbench
 from lazyslope.ngspice import SimulationError
 
-LEAD = 3
+# The bias legs take about 20 ns to settle to their switching average,
+# so the first trial waits 12 cycles after the operating point.
+LEAD = 12
 SLOTS = 4
 RECORD = 64
 SIGNAL_BIN = 31

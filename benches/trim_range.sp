@@ -8,7 +8,7 @@
 
 .param vdd=1.2
 .param period=2.5n
-.param first=3
+.param first=12
 .param change='-0.32*period'
 
 * supply, clock and zero input
@@ -22,8 +22,8 @@ VGAIN1 gain1  0  0
 VGAIN0 gain0  0  0
 
 * binary count
-* Code k holds in cycle first+k. Each bit changes in the track phase, while
-* the trim node is held low.
+* Code k holds in cycle first+k, after 12 cycles for the bias legs to
+* settle. Each bit changes in the track phase, while the trim node is low.
 VTRIM0 trim0  0  pulse(0 {vdd} {(first+1)*period+change}  50p 50p {1*period-50p}  {2*period})
 VTRIM1 trim1  0  pulse(0 {vdd} {(first+2)*period+change}  50p 50p {2*period-50p}  {4*period})
 VTRIM2 trim2  0  pulse(0 {vdd} {(first+4)*period+change}  50p 50p {4*period-50p}  {8*period})
@@ -34,7 +34,7 @@ XBENCH vdd 0 inps inns clks range gain2 gain1 gain0 trim4 trim3 trim2 trim1 trim
 
 .control
 save v(outp) v(outn)
-tran 5p 87.5n
+tran 5p 110n
 set wr_singlescale
 set wr_vecnames
 wrdata trim_range.txt v(outp) v(outn)

@@ -11,7 +11,7 @@ import numpy as np
 from lazyslope import measure
 
 PERIOD = 2.5e-9
-FIRST = 3
+FIRST = 12
 CODES = 32
 UNTRIMMED = 16
 

@@ -9,7 +9,9 @@ from lazyslope import measure, search, testbench
 from lazyslope.ngspice import SimulationError
 
 PERIOD = 2.5e-9
-LEAD = 3
+# The bias legs take about 20 ns to settle to their switching average,
+# so the first trial waits 12 cycles after the operating point.
+LEAD = 12
 SLOTS = 4
 LEVELS = 3
 TRIALS = 6

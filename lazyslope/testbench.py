@@ -37,17 +37,18 @@ class Stimulus:
     sine_amplitude: float = 0.0
     sine_frequency: float = 0.0
     sine_start: float = 0.0
+    sides: tuple = (1.0, -1.0)                       # share of the level on INP and INN, times 1/2
 
     def change_time(self, cycle):
         """Inputs change in the track phase, well before the sampling edge of their cycle."""
         return cycle * self.period - 0.32 * self.period
 
-    def pwl(self, sign):
-        points, value = [(0.0, 0.0)], 0.0
+    def pwl(self, side):
+        points, value, share = [(0.0, 0.0)], 0.0, self.sides[side]
         for cycle, volts in self.levels:
             at = self.change_time(cycle)
-            points += [(at, value), (at + EDGE, sign * volts / 2)]
-            value = sign * volts / 2
+            points += [(at, value), (at + EDGE, share * volts / 2)]
+            value = share * volts / 2
         if self.sine_amplitude:
             points += [(self.sine_start, value), (self.sine_start + EDGE, 0.0)]
         return " ".join(f"{time:.6e} {volts:.6f}" for time, volts in points)
@@ -82,10 +83,10 @@ def deck(path, volts, stimulus, range_number, gain_code=4, trim_code=16, end=Non
         f"vdd    vdd   0  {supply}",
         f"vclk   clks  0  pulse(0 {volts} 0 {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})",
         f"vcmp   cmp   0  {COMMON_MODE}",
-        f"vstp   stp   cmp  pwl({stimulus.pwl(+1)})",
+        f"vstp   stp   cmp  pwl({stimulus.pwl(0)})",
         f"vsinp  inps  stp  {sine.format(sign='')}" if sine else "vsinp  inps  stp  0",
         f"vcmn   cmn   0  {COMMON_MODE}",
-        f"vstn   stn   cmn  pwl({stimulus.pwl(-1)})",
+        f"vstn   stn   cmn  pwl({stimulus.pwl(1)})",
         f"vsinn  inns  stn  {sine.format(sign='-')}" if sine else "vsinn  inns  stn  0",
     ]
     lines += [f"{name:<7}{name[1:]:<6} 0  dc {value:g}" for name, value in pins.items()]

@@ -24,7 +24,7 @@ def main():
     failed = 0
     for name in names:
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        done = subprocess.run(["signoff", "sim", str(CONFIG), name, "--corner", "typ", "--samples", "0",
+        done = subprocess.run(["signoff", "sim", str(CONFIG), name, "--corner", "typ", "--samples", "2",
                                "--out", f"build/timing/{name}"], capture_output=True, text=True)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime

@@ -1,0 +1,151 @@
+=============================
+lazyslope design review table
+=============================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before design work began. Each finding below is stated
+with its failing case, its severity and its fix, and names the bench, check or
+run that covers it. A figure is given only where a run made it, and the run
+is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A C2-bank switch on the Y plate opens part way up the ramp in the
+       0.5 Vpp range, so the gain kinks from 640 to about 800 ps/V.
+     - high
+     - The switched 6 units connect to X through an NMOS gated by RANGE,
+       and their inner plate is reset in PH1 (``ip/c2bank.sp``). Nothing
+       switches Y.
+     - thd_r2 and gain_r2 at every corner. The half-staircase gain
+       comparison is not built yet (listed in ``signoff/pending``).
+   * - R2
+     - A model of alpha, Ceq, I(V) and kT/C alone misses the odd-order terms
+       of the transistors by 10 to 30 dB.
+     - high
+     - The model is to compose block curves of S1, alpha(Vin), C(V) at X,
+       I(V) and the sensing delay. The transistor floor is shown by halving
+       the time step.
+     - The model is not built yet (listed). Halving run: section 2.
+   * - R3
+     - A coarse path of 4% steps cannot cover a 1.42 to 1 gain spread.
+     - high
+     - Thirteen fixed and seven switched source units of 5 uA each
+       (``ip/csource.sp``): steps of 6.1% of the mid-code current, 21% on
+       each side, with a long source (l = 1.5 um).
+     - gain_r1 and gain_r2 at every corner.
+   * - R4
+     - Fine time steps make the whole run 57 to 86 minutes on 8 cores.
+     - high
+     - Searches change codes inside one transient (``lazyslope/search.py``),
+       every bench but startup starts from the operating point, the step is
+       5 ps with the halving run as its evidence, and the 500 MS/s rows run
+       at typ only.
+     - The bench timing table of the README; the CI run time.
+   * - R5
+     - A boosted gate near 2.1 V at fast_hot puts more than 1.6 V across a
+       device that links it to a rail.
+     - medium
+     - Devices between boosted nodes and rails are protected, and the source
+       is steered away from X about 60 ps after the crossing, which holds Y
+       near 1.1 V at most.
+     - ``tools/stress.py`` in CI (``make stress``): |Vgs|, |Vgd| and |Vds|
+       of every MOS at fast_hot over a start-up and a sine record in each
+       range.
+   * - R6
+     - A trim code found in one range leaves about 5 ps in the other.
+     - medium
+     - trim_search runs the coarse search and then the trim search in each
+       range, and reports the residual of larger magnitude.
+     - offset_trimmed at every corner.
+   * - R7
+     - The offset budget used a 0.9 V/ns slope and minimum devices, about
+       36 ps of 3 sigma.
+     - medium
+     - The sensing NMOS is 4 um by 0.5 um and the PMOS 4 um by 0.25 um
+       (``ip/sense.sp``), and the source units have 20 um2 of gate in all.
+     - offset_untrimmed (30 samples), both ranges.
+   * - R8
+     - A sine input moves a healthy bootstrap capacitor by 25 to 50 mV, so
+       the settling figure reads about 24 against 10.
+     - medium
+     - DC input at 0.60 V, each capacitor read at a fixed instant near the
+       end of its charging phase. A trace that never settles reads 25.
+     - bootstrap_settle; ``tests/test_measure.py``.
+   * - R9
+     - Shared bias lines let one half's kick move the other half's edge by
+       about 0.8 ps.
+     - medium
+     - Four separate PMOS gate legs, each with its own decoupling
+       (``ip/biasgen.sp``).
+     - thd_r1 and thd_r2; the coupling run (``make coupling``), section 2.
+   * - R10
+     - A triode source over the step needs more than 1.47 V of source-gate
+       voltage, and a low-overdrive source adds jitter.
+     - medium
+     - The source units run in saturation with about 0.45 V of overdrive up
+       to the trip point, and the current is steered rather than switched.
+     - model_sndr (stretch, not built yet); the I(V) block run of the model
+       (not built yet).
+
+2. Runs for the review
+======================
+
+The runs below are make targets outside CI. Each result names the command
+that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Run
+     - Command
+     - Result
+   * - Time-step halving (R2, R4)
+     - ``make halving``
+     - Not run yet.
+   * - Two-half coupling (R9)
+     - ``make coupling``
+     - Not run yet.
+
+3. Cases from the second review
+===============================
+
+Three cases were raised by a second reading of the plan, without
+simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - No.
+     - Case
+     - Outcome
+   * - 1
+     - The signoff corners pair large MIM with low supply and small MIM with
+       high supply, so the trim step extremes (large MIM at 1.32 V, small MIM
+       at 1.08 V) and fast and hot at 1.08 V are never simulated.
+     - Not built yet. The crossing configuration ``runs/crossings.toml`` holds
+       these corners and ``make crossings`` runs the shortest benches there,
+       but it has not been run (listed in ``signoff/pending``).
+   * - 2
+     - A bootstrap capacitor that stops a threshold below VDD settles early
+       and passes the start-up row.
+     - Fixed. The startup bench also runs from the operating point and
+       prints 25 for a capacitor whose settled mean differs from that run's
+       by more than 3% (``benches/startup.py``, ``lazyslope/measure.py``).
+   * - 3
+     - "The larger" of two signed offsets is undefined, and a folded
+       distribution hides a 3-sigma miss.
+     - Fixed. Both benches keep the value of larger magnitude with its sign
+       (``measure.larger``), tested with values of opposite sign in both
+       orders.

@@ -1,0 +1,117 @@
+=================
+lazyslope failures
+=================
+
+Each design failure met on the way is kept here with its cause and its fix.
+Block benches named here were scratch decks, not kept in the project.
+
+1. Charging path and sensing
+============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Source units gave 87 uA at gain code 100 against 104 uA planned.
+     - The enable and branch switches in the supply path dropped 40 mV, and
+       the bias diode had no such drop.
+     - The bias leg diode sits behind a replica of the branch switch.
+   * - The ramp started with a 0.2 V jump when the source was enabled.
+     - With the enable switch between the source drain and X, the drain
+       charged to VDD between ramps and dumped into X.
+     - The switch was moved to the supply side (next row).
+   * - X fell by 0.08 V during the first 150 ps of the ramp.
+     - With the enable switch on the supply side the units turned on at each
+       ramp, and part of their channel charge (about 20 um2 of gate) came out
+       of X.
+     - The units run all the time and their current is steered between X
+       and a dump path (``ip/csource.sp``).
+   * - X was still at 0.1 V at the end of PH1.
+     - The X reset switch (0.5 um) was too weak for 250 fF.
+     - 2 um for X and 1 um for Y.
+   * - The crossing at the sensing inverter came at X of about 0.71 V
+       although its DC trip point was 0.49 V.
+     - A 2 um by 1 um NMOS and a 2 um by 0.5 um PMOS slew the output too
+       slowly on a 0.7 V/ns ramp, which squeezed the source's headroom.
+     - 4 um by 0.5 um NMOS and 4 um by 0.25 um PMOS, which cross near 0.62 V
+       at every corner.
+   * - The source currents and bias legs were off by the finger count.
+     - The kit's w is the total width of all ng fingers, and the first
+       sizes took it per finger.
+     - Every ng device was resized with w as the total.
+   * - Gain code 100 gave 245 ps/V at typ against 320 ps/V, and code 000 was
+       needed.
+     - The series capacitance is lowered by the parasitics of A and Y and by
+       the charge that S2 takes from C1.
+     - The source unit current was cut from 6.25 to 5 uA.
+
+2. Sampling switches
+====================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Bootstrap capacitor gave only 0.75 V of gate drive at typ.
+     - About 40 fF of gate load against a 100 fF capacitor.
+     - 200 fF bootstrap capacitor.
+   * - The top plate bled into VDD at turn-on.
+     - The charger opened only after the gate rose, while the top plate had
+       already risen above VDD.
+     - A series device gated by ON opens the charge path at the ON edge.
+   * - Stress check at fast_hot: 1.63 V on the charger and the gate pull-up
+       of the first switch design.
+     - The top plate reaches VDD plus the input while the gate is still low.
+     - Open at the time of writing (listed in ``signoff/pending``).
+
+3. Phases, trim and buffer
+==========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - PH1 fell 161 ps after the clock and the gaps were 290 ps at typ.
+     - A cross-coupled NOR pair with a pass-gate phase splitter, whose
+       stacked PMOS output also drove the splitter.
+     - One NAND or NOR for each phase line, fed back from the loaded lines
+       through one inverter each (``ip/pulsegen.sp``).
+   * - Non-overlap gaps of 54 to 77 ps, then 135 to 149 ps.
+     - Feedback straight from the outputs, then through two inverters.
+     - One inverter in each feedback path, sized to centre the gaps.
+   * - The trim node never reset in its bench.
+     - A weak bench driver could not pull S back up within the reset window.
+     - A stronger driver in the block bench.
+   * - Trim delay of 580 ps with only 100 uA of starved current.
+     - With the gating switch on the supply side the starving PMOS source
+       swung each cycle and kicked VT by 60 to 100 mV.
+     - Starving PMOS source fixed at VDD and a local decap on VT.
+   * - Trim step 6.3 ps at slow_cold and 1.6 ps at fast_hot.
+     - The starved current does not stay at the mirror's value while the
+       trim node rises.
+     - Open at the time of writing (listed in ``signoff/pending``).
+
+4. Testbenches
+==============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first THD record spanned 638 ps, twice the output span.
+     - The sine source took the peak-to-peak differential span as the
+       amplitude of each input.
+     - The stimulus takes the differential peak amplitude, half of it on
+       each input.
