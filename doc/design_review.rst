@@ -39,9 +39,11 @@ is named.
    * - R3
      - A coarse path of 4% steps cannot cover a 1.42 to 1 gain spread.
      - high
-     - Thirteen fixed and seven switched source units of 5 uA each
-       (``ip/csource.sp``): steps of 6.1% of the mid-code current, 21% on
-       each side, with a long source (l = 1.5 um).
+     - Ten fixed and seven switched source units of 5.6 uA each
+       (``ip/csource.sp``): steps of 7.4% of the mid-code current, 26% on
+       each side, with a long source (l = 1.5 um). The steps were widened
+       from the planned 6% because the measured gain spread at gain code 100
+       was 1.47 to 1 (232 to 341 ps/V, build/corners4 runs of convert_r1).
      - gain_r1 and gain_r2 at every corner.
    * - R4
      - Fine time steps make the whole run 57 to 86 minutes on 8 cores.

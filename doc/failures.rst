@@ -47,6 +47,32 @@ Block benches named here were scratch decks, not kept in the project.
      - The series capacitance is lowered by the parasitics of A and Y and by
        the charge that S2 takes from C1.
      - The source unit current was cut from 6.25 to 5 uA.
+   * - At gain code 100 the range-2 gain was 2.4 times the range-1 gain,
+       so range 2 sat two codes above range 1.
+     - The parasitics of A and Y and the charge that S2 draws act like about
+       77 fF to ground beside C1, which favours the larger C2.
+     - The switched section of the C2 bank was cut from 6 to 4 units.
+   * - The gain at gain code 100 was 249, 301 and 377 ps/V at fast_hot, typ
+       and slow_cold, beyond the reach of the coarse trim.
+     - The NMOS mirror legs in the bias generator ran at 0.18 V of drain
+       voltage at slow_cold (triode) and 0.54 V at fast_hot, against 0.36 V
+       on the input diode.
+     - Every mirror NMOS is 4 um long, and the coarse path has 10 base units
+       and steps of 7.4% of the mid-code current (plus 26% and minus 26%).
+   * - The ramp ran at 0.41 V/ns and the output rose after PH2 had fallen.
+     - Cp had grown to about 170 fF with a 6 um2 sensing gate and a 50 fF MIM
+       on X.
+     - The MIM Cp was removed and the sensing inverter went back to the
+       offset budget's 2 um2 and 1 um2.
+   * - At slow_cold the outputs fell only at the end of the period.
+     - The weak sensing PMOS pulled S up slowly after the X reset, and the
+       trim reset follows S.
+     - A PMOS driven by PH1B pulls S up at the start of PH1.
+   * - The same gain code measured 650.6 and 641.9 ps/V in two slots of one
+       run.
+     - The bias legs were still settling to their switching average after a
+       3-cycle lead-in.
+     - Every bench but startup waits 12 cycles after the operating point.
 
 2. Sampling switches
 ====================
@@ -68,7 +94,14 @@ Block benches named here were scratch decks, not kept in the project.
    * - Stress check at fast_hot: 1.63 V on the charger and the gate pull-up
        of the first switch design.
      - The top plate reaches VDD plus the input while the gate is still low.
-     - Open at the time of writing (listed in ``signoff/pending``).
+     - A start pulse pulls the pull-up's gate low for one inverter delay,
+       so the gate rises before the bottom plate is lifted. The stress check
+       then read 1.56 V at most.
+   * - S2 took about 18 fC from the floating C1 at the largest input.
+     - The gate and the bottom plate of the bootstrap were charged from the
+       input side.
+     - The gate is precharged from VDD through the discharge cascode, and the
+       bottom plate is lifted only after the start pulse (12 fC).
 
 3. Phases, trim and buffer
 ==========================
@@ -96,9 +129,12 @@ Block benches named here were scratch decks, not kept in the project.
        swung each cycle and kicked VT by 60 to 100 mV.
      - Starving PMOS source fixed at VDD and a local decap on VT.
    * - Trim step 6.3 ps at slow_cold and 1.6 ps at fast_hot.
-     - The starved current does not stay at the mirror's value while the
-       trim node rises.
-     - Open at the time of writing (listed in ``signoff/pending``).
+     - The starving PMOS sits in triode while idle, and 40 to 55 fC of its
+       channel charge was dumped onto the trim node when the switch closed,
+       more than the ramp charge of the whole bank.
+     - The trim node reset is released about 150 ps after S falls, so the
+       charge drains to VSS first. The step then spans 3.0 to 6.2 ps over the
+       corners (block bench).
 
 4. Testbenches
 ==============

@@ -14,7 +14,7 @@ XMI2N  g2b  GAIN2  VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u  $ static pin, minimu
 * branch select switches
 * One finger per unit, the base switch permanently closed, so that every
 * unit sees the same source drop.
-XMGB   sbase  VSS  VDD    VDD  sg13_lv_pmos  w=11u    l=0.13u  ng=11  $ base branch, always on
+XMGB   sbase  VSS  VDD    VDD  sg13_lv_pmos  w=10u    l=0.13u  ng=10  $ base branch, always on
 XMG0   s0     g0b  VDD    VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1   $ 1 unit
 XMG1   s1     g1b  VDD    VDD  sg13_lv_pmos  w=2u     l=0.13u  ng=2   $ 2 units
 XMG2   s2     g2b  VDD    VDD  sg13_lv_pmos  w=4u     l=0.13u  ng=4   $ 4 units
@@ -22,8 +22,8 @@ XMG2   s2     g2b  VDD    VDD  sg13_lv_pmos  w=4u     l=0.13u  ng=4   $ 4 units
 * source units, 5.6 uA each
 * Overdrive near 0.5 V and l of 1.5 um keep the current flat over the step,
 * and saturated up to the trip point at 1.08 V.
-XMSB   drain  VB   sbase  VDD  sg13_lv_pmos  w=8.25u  l=1.5u   ng=11  $ 11 units, code 0 at 76% of mid code
-XMS0   drain  VB   s0     VDD  sg13_lv_pmos  w=0.75u  l=1.5u   ng=1   $ one 6.9% step
+XMSB   drain  VB   sbase  VDD  sg13_lv_pmos  w=7.5u   l=1.5u   ng=10  $ 10 units, code 0 at 74% of mid code
+XMS0   drain  VB   s0     VDD  sg13_lv_pmos  w=0.75u  l=1.5u   ng=1   $ one 7.4% step
 XMS1   drain  VB   s1     VDD  sg13_lv_pmos  w=1.5u   l=1.5u   ng=2   $ two steps
 XMS2   drain  VB   s2     VDD  sg13_lv_pmos  w=3u     l=1.5u   ng=4   $ four steps
 

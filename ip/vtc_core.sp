@@ -11,11 +11,11 @@ XC1C  a    VSS  cap_cmim  w=4.03u  l=4.03u
 XC1D  a    VSS  cap_cmim  w=4.03u  l=4.03u
 
 * charge sharing into C2 and X
+* Cp is made of the devices on X alone (about 95 fF): the sensing gate, the
+* source drains, the steering and reset switches and the range switch. It
+* holds the largest step near 0.28 V, so no MIM is added.
 XS2   VDD  VSS  a   y  PH2  PH2B  bootswitch
 XC2   VDD  VSS  x   y  RANGE  PH1  c2bank
-XCPA  x    VSS  cap_cmim  w=4.03u  l=4.03u  $ Cp, 2 units plus about 50 fF of devices
-XCPB  x    VSS  cap_cmim  w=4.03u  l=4.03u
-
 * reset in PH1
 XMRX  x    PH1  VSS  VSS  sg13_lv_nmos  w=2u    l=0.13u  $ clears 250 fF from 0.8 V in 0.2 ns
 XMRY  y    PH1  VSS  VSS  sg13_lv_nmos  w=1u    l=0.13u  $ clears Y from 1.1 V in 0.2 ns
@@ -23,6 +23,11 @@ XMRY  y    PH1  VSS  VSS  sg13_lv_nmos  w=1u    l=0.13u  $ clears Y from 1.1 V i
 * ramp and sensing
 XSRC  VDD  VSS  x   VB  enb  GAIN2  GAIN1  GAIN0  csource
 XSEN  VDD  VSS  x   S   sense
+
+* S reset in PH1
+* The sensing PMOS is weak at slow_cold, so S is pulled up at the start of
+* PH1 to clear the trim and the output well before the next period.
+XMRS  S    PH1B  VDD  VDD  sg13_lv_pmos  w=2u    l=0.13u  $ S back to VDD within 100 ps
 
 * source stop after the crossing
 * The source is switched off about 60 ps after S falls, which holds X
