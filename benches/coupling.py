@@ -3,8 +3,10 @@
 # coupling.py   one half's edge against the other half's input
 # ----------------------------------------------------------------------
 """One input is swept across the 1.0 Vpp range while the other is held at
-the common mode, so dt passes through zero. The held half's edge should not
-move: its spread over the sweep is the coupling between the halves."""
+the common mode, so dt passes through zero. The held half's edge, taken
+from the rising PH2 edge that both halves share, should not move: its spread
+over the sweep is the coupling between the halves. A shift of the shared
+phase moves both edges and leaves dt alone, so it is printed apart."""
 import sys
 
 import numpy as np
@@ -15,31 +17,38 @@ from lazyslope.ngspice import SimulationError
 PERIOD = 2.5e-9
 LEAD = 12
 LEVELS = 11
+PHASE = "v(xbench.xdut.ph2)"
 
 
 def sweep(name, sides, held):
     levels = [(LEAD + 1 + index, volts) for index, volts in enumerate(np.linspace(-0.25, 0.25, LEVELS))]
     stimulus = testbench.Stimulus(PERIOD, levels, sides=sides)
     end = (LEAD + LEVELS + 2) * PERIOD
-    session = search.Session(name, stimulus, 1, end, 5e-12)
-    waves = session.finish(["v(outp)", "v(outn)"])
+    session = search.Session(name, stimulus, 1, end, 5e-12, saves=[PHASE])
+    waves = session.finish(["v(outp)", "v(outn)", PHASE])
     volts = session.volts
     cycles = [cycle for cycle, _ in levels]
     edges = measure.cycle_edges(waves["time"], waves[f"v({held})"], volts / 2,
                                 [cycle * PERIOD for cycle in cycles], PERIOD)
     if any(len(rises) != 1 for rises, _ in edges):
         raise measure.MeasureError(f"{held} does not rise once in every cycle of the sweep")
-    times = np.array([rises[0] - cycle * PERIOD for (rises, _), cycle in zip(edges, cycles)])
+    phases = measure.cycle_edges(waves["time"], waves[PHASE], volts / 2, [cycle * PERIOD for cycle in cycles], PERIOD)
+    if any(len(rises) != 1 for rises, _ in phases):
+        raise measure.MeasureError("PH2 does not rise once in every cycle of the sweep")
+    released = np.array([rises[0] for rises, _ in phases])
+    times = np.array([rises[0] for rises, _ in edges]) - released
+    shared = released - np.array(cycles) * PERIOD
     delays = measure.time_differences(waves["time"], waves["v(outp)"], waves["v(outn)"], volts / 2,
                                       [cycle * PERIOD for cycle in cycles], PERIOD)
-    return np.ptp(times) * 1e12, delays * 1e12
+    return np.ptp(times) * 1e12, np.ptp(shared) * 1e12, delays * 1e12
 
 
 def main():
-    spread_n, delays_p = sweep("sweep_inp", (2.0, 0.0), "outn")
-    spread_p, delays_n = sweep("sweep_inn", (0.0, -2.0), "outp")
-    print(f"dt_sweep_inp_ps = {delays_p.min():.2f} to {delays_p.max():.2f}", file=sys.stderr)
-    print(f"dt_sweep_inn_ps = {delays_n.min():.2f} to {delays_n.max():.2f}", file=sys.stderr)
+    spread_n, phase_n, delays_p = sweep("sweep_inp", (2.0, 0.0), "outn")
+    spread_p, phase_p, delays_n = sweep("sweep_inn", (0.0, -2.0), "outp")
+    print(f"dt over the INP sweep: {delays_p.min():.2f} ps to {delays_p.max():.2f} ps", file=sys.stderr)
+    print(f"dt over the INN sweep: {delays_n.min():.2f} ps to {delays_n.max():.2f} ps", file=sys.stderr)
+    print(f"phase_shift_ps = {max(phase_n, phase_p):.4f}")
     print(f"coupling_outn_ps = {spread_n:.4f}")
     print(f"coupling_outp_ps = {spread_p:.4f}")
     print(f"coupling_ps = {max(spread_n, spread_p):.4f}")

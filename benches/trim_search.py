@@ -29,7 +29,10 @@ def main():
     starts = {1: LEAD, 2: LEAD + part_length + 1}
     slots = {number: [search.staircase(testbench.RANGES[number]["span"], first + slot_length * slot, LEVELS)
                       for slot in range(SLOTS)] for number, first in starts.items()}
-    levels = [level for number in (1, 2) for slot in slots[number] for level in slot]
+    levels = []
+    for number, first in starts.items():
+        levels += [level for slot in slots[number] for level in slot]
+        levels.append((first + SLOTS * slot_length, 0.0))
     end = (starts[2] + part_length + 1) * PERIOD
     session = search.Session("trim_search", testbench.Stimulus(PERIOD, levels), 1, end, step)
 

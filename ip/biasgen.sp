@@ -30,5 +30,6 @@ XMC1  VDD    VBP    VDD  VDD  sg13_lv_pmos  w=20u    l=5u    ng=2  $ about 1 pF 
 XMC2  VDD    VBN    VDD  VDD  sg13_lv_pmos  w=20u    l=5u    ng=2  $ about 1 pF to VDD
 XMC3  VDD    VTP    VDD  VDD  sg13_lv_pmos  w=10u    l=5u          $ about 0.5 pF to VDD
 XMC4  VDD    VTN    VDD  VDD  sg13_lv_pmos  w=10u    l=5u          $ about 0.5 pF to VDD
+XMC5  IBIAS  VSS    VSS  VSS  sg13_lv_nmos  w=10u    l=5u          $ holds the shared NMOS gate against leg kicks
 
 .ends biasgen

@@ -36,9 +36,13 @@ XMD1P  sb   S    VDD  VDD  sg13_lv_pmos  w=0.5u  l=0.13u  $ small load on S
 XMD1N  sb   S    VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u  $ small load on S
 XMD2P  sd   sb   VDD  VDD  sg13_lv_pmos  w=0.5u  l=0.13u  $ delay stage
 XMD2N  sd   sb   VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u  $ delay stage
-XMNAP1 enb  PH2  VDD  VDD  sg13_lv_pmos  w=1u    l=0.13u  $ enable NAND pull-up
+* The NAND takes a local copy of PH2, so that the kick of its output at
+* this half's crossing stays off the phase line that the other half shares.
+XMLP   ph2l PH2B VDD  VDD  sg13_lv_pmos  w=1u    l=0.13u  $ local PH2 copy
+XMLN   ph2l PH2B VSS  VSS  sg13_lv_nmos  w=0.5u  l=0.13u  $ local PH2 copy
+XMNAP1 enb  ph2l VDD  VDD  sg13_lv_pmos  w=1u    l=0.13u  $ enable NAND pull-up
 XMNAP2 enb  sd   VDD  VDD  sg13_lv_pmos  w=1u    l=0.13u  $ enable NAND pull-up
-XMNAN1 enb  PH2  stack VSS  sg13_lv_nmos  w=1u    l=0.13u  $ enable NAND pull-down
+XMNAN1 enb  ph2l stack VSS  sg13_lv_nmos  w=1u    l=0.13u  $ enable NAND pull-down
 XMNAN2 stack sd   VSS  VSS  sg13_lv_nmos  w=1u    l=0.13u  $ enable NAND pull-down
 
 * estimated wire loads

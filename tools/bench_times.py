@@ -2,10 +2,11 @@
 # ----------------------------------------------------------------------
 # bench_times.py   CPU seconds of each bench at typ
 # ----------------------------------------------------------------------
-"""Runs each bench once at typ through signoff sim, one at a time, and
-prints the CPU seconds of its simulations (children of signoff)."""
+"""Runs each bench at typ through signoff sim, several at once, and prints
+the CPU seconds that each one's process tree used (two mismatch samples
+for benches whose rows have samples)."""
 import argparse
-import resource
+import os
 import subprocess
 import sys
 import tomllib
@@ -17,21 +18,31 @@ CONFIG = Path("signoff/lazyslope.toml")
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("benches", nargs="*")
+    parser.add_argument("-j", "--jobs", type=int, default=4)
     arguments = parser.parse_args()
     names = arguments.benches or [bench["name"] for bench in tomllib.loads(CONFIG.read_text())["bench"]]
-    print("| bench | CPU s at typ | result |")
+    rows = tomllib.loads(Path("signoff/lazyslope.limits.toml").read_text())["spec"]
+    sampled = {row["figure"].split(".")[0] for row in rows if row.get("samples")}
+    waiting, running, results = list(names), {}, {}
+    while waiting or running:
+        while waiting and len(running) < arguments.jobs:
+            name = waiting.pop(0)
+            log = open(Path("build") / f"timing_{name}.log", "w")
+            samples = ["--samples", "2"] if name in sampled else []
+            process = subprocess.Popen(["signoff", "sim", str(CONFIG), name, "--corner", "typ", *samples,
+                                        "--out", f"build/timing/{name}"], stdout=log, stderr=subprocess.STDOUT)
+            running[process.pid] = name
+        pid, status, usage = os.wait4(-1, 0)
+        if pid in running:
+            results[running.pop(pid)] = (usage.ru_utime + usage.ru_stime, os.waitstatus_to_exitcode(status))
+    print("| Bench | CPU seconds at typ | Result |")
     print("|---|---|---|")
-    failed = 0
     for name in names:
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        done = subprocess.run(["signoff", "sim", str(CONFIG), name, "--corner", "typ", "--samples", "2",
-                               "--out", f"build/timing/{name}"], capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-        failed += done.returncode != 0
-        print(f"| {name} | {seconds:.0f} | {'ran' if done.returncode == 0 else 'failed'} |", flush=True)
-    return 1 if failed else 0
+        seconds, code = results[name]
+        print(f"| {name} | {seconds:.0f} | {'ran' if code == 0 else 'failed'} |")
+    return 1 if any(code for _, code in results.values()) else 0
 
 
 if __name__ == "__main__":
+    Path("build").mkdir(exist_ok=True)
     sys.exit(main())

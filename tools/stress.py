@@ -34,7 +34,7 @@ def setup(folder):
     header.write_text("\n".join([
         f".lib {KIT}/models/cornerMOSlv.lib mos_{CORNER['process']}",
         f".lib {KIT}/models/cornerCAP.lib cap_{CORNER['cap']}",
-        ".option reltol=1e-4 method=gear",
+        ".option reltol=1e-4 method=gear rshunt=1e12",
         f".temp {CORNER['temp']}", f".param vdd={CORNER['vdd']}", ""]))
     cells = folder / "cells.spice"
     cells.write_text("".join(f".include {testbench.ROOT}/ip/{cell}.sp\n" for cell in testbench.LEAF_CELLS))
