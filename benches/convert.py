@@ -10,10 +10,6 @@ import numpy as np
 from lazyslope import measure, search, testbench
 from lazyslope.ngspice import SimulationError
 
-# The bias legs take about 20 ns to settle to their switching average,
-# so the first trial waits 12 cycles after the operating point.
-LEAD = 12
-SLOTS = 4
 RECORD = 64
 SIGNAL_BIN = 31
 
@@ -32,8 +28,9 @@ def main():
 
     # search slots, then the sine record
     slot_length = 1 + arguments.levels
-    slots = [search.staircase(span, LEAD + slot_length * slot, arguments.levels) for slot in range(SLOTS)]
-    record_first = LEAD + slot_length * SLOTS + 1
+    slots = [search.staircase(span, search.LEAD + slot_length * slot, arguments.levels)
+             for slot in range(search.SLOTS)]
+    record_first = search.LEAD + slot_length * search.SLOTS + 1
     stimulus = testbench.Stimulus(period, [level for slot in slots for level in slot],
                                   sine_amplitude=span / 2, sine_frequency=SIGNAL_BIN / RECORD / period,
                                   sine_start=(record_first - 1.32) * period)

@@ -15,15 +15,14 @@ from lazyslope import measure, search, testbench
 from lazyslope.ngspice import SimulationError
 
 PERIOD = 2.5e-9
-LEAD = 12
 LEVELS = 11
 PHASE = "v(xbench.xdut.ph2)"
 
 
 def sweep(name, sides, held):
-    levels = [(LEAD + 1 + index, volts) for index, volts in enumerate(np.linspace(-0.25, 0.25, LEVELS))]
+    levels = [(search.LEAD + 1 + index, volts) for index, volts in enumerate(np.linspace(-0.25, 0.25, LEVELS))]
     stimulus = testbench.Stimulus(PERIOD, levels, sides=sides)
-    end = (LEAD + LEVELS + 2) * PERIOD
+    end = (search.LEAD + LEVELS + 2) * PERIOD
     session = search.Session(name, stimulus, 1, end, 5e-12, saves=[PHASE])
     waves = session.finish(["v(outp)", "v(outn)", PHASE])
     volts = session.volts

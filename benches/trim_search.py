@@ -9,10 +9,6 @@ from lazyslope import measure, search, testbench
 from lazyslope.ngspice import SimulationError
 
 PERIOD = 2.5e-9
-# The bias legs take about 20 ns to settle to their switching average,
-# so the first trial waits 12 cycles after the operating point.
-LEAD = 12
-SLOTS = 4
 LEVELS = 3
 TRIALS = 6
 
@@ -25,14 +21,14 @@ def main():
     # Three staircase levels per gain trial keep this bench short. The
     # nine-level gain is reported by convert_r1 and convert_r2.
     slot_length = 1 + LEVELS
-    part_length = SLOTS * slot_length + 2 * TRIALS
-    starts = {1: LEAD, 2: LEAD + part_length + 1}
+    part_length = search.SLOTS * slot_length + 2 * TRIALS
+    starts = {1: search.LEAD, 2: search.LEAD + part_length + 1}
     slots = {number: [search.staircase(testbench.RANGES[number]["span"], first + slot_length * slot, LEVELS)
-                      for slot in range(SLOTS)] for number, first in starts.items()}
+                      for slot in range(search.SLOTS)] for number, first in starts.items()}
     levels = []
     for number, first in starts.items():
         levels += [level for slot in slots[number] for level in slot]
-        levels.append((first + SLOTS * slot_length, 0.0))
+        levels.append((first + search.SLOTS * slot_length, 0.0))
     end = (starts[2] + part_length + 1) * PERIOD
     session = search.Session("trim_search", testbench.Stimulus(PERIOD, levels), 1, end, step)
 
@@ -41,7 +37,7 @@ def main():
         if number == 2:
             session.set_range(2)
         gain, _ = search.run_gain_search(session, slots[number], testbench.RANGES[number]["target"])
-        trim, offsets = search.run_trim_search(session, first + SLOTS * slot_length, TRIALS)
+        trim, offsets = search.run_trim_search(session, first + search.SLOTS * slot_length, TRIALS)
         residuals[number] = offsets[trim] * 1e12
         print(f"gain_code_r{number} = {gain}")
         print(f"trim_code_r{number} = {trim}")

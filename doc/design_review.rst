@@ -89,7 +89,8 @@ is named.
      - medium
      - Four separate PMOS gate legs, each with its own decoupling
        (``ip/biasgen.sp``).
-     - thd_r1 and thd_r2; the coupling run (``make coupling``), section 2.
+     - thd_r1 and thd_r2; the coupling run (``make coupling``), section 2,
+       which still reads 0.95 ps.
    * - R10
      - A triode source over the step needs more than 1.47 V of source-gate
        voltage, and a low-overdrive source adds jitter.
@@ -117,7 +118,13 @@ that made it.
      - Not run yet.
    * - Two-half coupling (R9)
      - ``make coupling``
-     - Not run yet.
+     - Unmet. At typ the held half's edge, taken from the shared PH2 edge,
+       moved by 0.95 ps (OUTN, INP swept) and 0.30 ps (OUTP, INN swept)
+       while dt swept through zero, against the plan's 0.1 ps. The shared
+       PH2 edge itself moved by 0.21 ps, which leaves dt alone. A first run
+       without the local PH2 copy in the source enable and without the gate
+       capacitor on IBIAS read 0.55 and 0.65 ps from the clock edge. The
+       remaining path is not found yet (listed in ``signoff/pending``).
 
 3. Cases from the second review
 ===============================

@@ -151,3 +151,14 @@ Block benches named here were scratch decks, not kept in the project.
        amplitude of each input.
      - The stimulus takes the differential peak amplitude, half of it on
        each input.
+   * - The trim search ran every code to 11111 and left about 100 ps.
+     - The staircase of the gain search held its last level (45% of full
+       scale) through the trim trials, which need zero input.
+     - The stimulus returns to zero input after each gain search.
+   * - One mismatch sample at slow_cold stopped at the operating point
+       (gmin and source stepping both failed).
+     - The bottom plates of the trim and C2 banks float when their switches
+       are open, so the operating point had no DC path for them.
+     - A 1 Tohm shunt on every node (``rshunt`` in the sign-off options and
+       the stress check).
+

@@ -60,7 +60,7 @@ class Ngspice:
         self.command("set wr_vecnames")
         self.command(f"wrdata {path} {' '.join(names)}")
         try:
-            return read_waves(path, [re.sub(r"[()]", "", name) if False else name for name in names], end)
+            return read_waves(path, names, end)
         except MeasureError as error:
             raise SimulationError(str(error)) from None
 

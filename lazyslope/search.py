@@ -10,6 +10,11 @@ from .ngspice import Ngspice
 
 GAIN_BITS = 3
 TRIM_BITS = 5
+SLOTS = 4
+
+# The bias legs take about 20 ns to settle to their switching average,
+# so the first trial waits 12 cycles after the operating point.
+LEAD = 12
 
 
 def successive(trial, width, keep):

@@ -75,7 +75,16 @@ Other targets are `make halving` (time-step halving), `make coupling`
 
 BENCH_TIMES
 
-## 6. Files
+## 6. Open items
+
+The figures above come from transistor schematics with estimated wire
+loads. The half-channel core is not drawn yet, and neither the Python model
+of the converter's errors and noise nor the planted faults exist yet. The
+crossing corners have a make target that has not been run. Each of these,
+and every row not met, is listed with its reason in `signoff/pending`,
+which CI prints.
+
+## 7. Files
 
 | Folder | Contents |
 |---|---|
