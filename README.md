@@ -36,7 +36,39 @@ cores, two delay trims and two output buffers.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below gives every row of the specification, its limit and its
+figure at each corner, from one `signoff run signoff/lazyslope.toml` on this
+design (2026-12-20, 8 cores). Every figure comes from the transistor
+schematics with estimated wire loads; no layout is extracted yet. The
+table was printed by `tools/results_table.py` from that run's
+`spec/values.csv` and `report.json`. Gains are taken after the coarse
+search, and offsets at gain code 100 (untrimmed) or after the trim search.
+
+| Row | Limit | typ | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| function_typ | at least 64 cycles | 64 |  |  | met |
+| function | at least 64 cycles | 64 | 64 | 64 | met |
+| thd_r1 | at most -45 dB | -52.736 | -65.107 | -57.057 | met |
+| thd_r2 | at most -45 dB | -53.977 | -53.642 | -63.638 | met |
+| gain_r1 | at least 304, at most 336 ps/V | 321.903 | 313.094 | 318.39 | met |
+| gain_r2 | at least 608, at most 672 ps/V | 636.131 | 670.987 | 625.727 | met |
+| offset_untrimmed | at least -40, at most 40 ps | -41.5 to 28.0 (mean and 3 sigma, 30 samples) |  |  | missed |
+| offset_trimmed | at least -4, at most 4 ps | -1.527 to 1.579 (5 samples) | -2.266 to 2.161 (5 samples) | -1.079 to 0.493 (5 samples) | met |
+| trim_low | at most -45 ps | -48.529 | -68.539 | -37.837 | missed |
+| trim_high | at least 45 ps | 53.212 | 76.699 | 40.645 | missed |
+| trim_step | at most 5 ps | 3.986 | 5.989 | 2.741 | missed |
+| bootstrap_settle | at most 10 cycles | 3 | 4 | 3 | met |
+| power_r1 | at most 2.5 mW | 1.6277 |  |  | met |
+| power_r2 | at most 2.5 mW | 1.6372 |  |  | met |
+| model_thd_r1 | at least -3, at most 3 dB |  |  |  | pending |
+| model_thd_r2 | at least -3, at most 3 dB |  |  |  | pending |
+| model_sndr | at least 40 dB |  |  |  | stretch, not met |
+| thd_500_r1 | at most -45 dB | -53.137 |  |  | stretch, met |
+| thd_500_r2 | at most -45 dB |  |  |  | stretch, not met |
+
+The THD record is 64 coherent samples of 193.75 MHz at full scale. The rows
+marked missed stand in `signoff/pending` with their figures. The 500 MS/s
+rows are stretch rows, run at typ only.
 
 ## 3. Ports
 
@@ -73,7 +105,23 @@ Other targets are `make halving` (time-step halving), `make coupling`
 
 ## 5. Bench run time
 
-BENCH_TIMES
+Each bench was timed in the same run from the file times of its run
+folders. Every run is one ngspice thread, so the wall-clock seconds below
+stand for the CPU seconds of one run. The whole sign-off run took 41 minutes
+on 8 cores and all of CI about 46 minutes, over the 30 minutes aimed at;
+trim_search (15 runs) and offset (30 samples) take most of it.
+
+| Bench | Runs in CI | Seconds per run at typ | Seconds per run, slow_cold / fast_hot |
+|---|---|---|---|
+| convert_r1 | 3 | 822 | 747 / 812 |
+| convert_r2 | 3 | 809 | 761 / 806 |
+| offset | 30 | 81 | not run |
+| trim_search | 15 | 500 | 429 / 466 |
+| trim_range | 3 | 293 | 258 / 281 |
+| startup | 3 | 246 | 225 / 227 |
+| convert500_r1 | 1 | 631 | not run |
+| convert500_r2 | 1 | 169 (stopped at a missing edge) | not run |
+| coupling | 0 (make coupling) | not timed | not run |
 
 ## 6. Open items
 
