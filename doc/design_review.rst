@@ -44,7 +44,9 @@ is named.
        each side, with a long source (l = 1.5 um). The steps were widened
        from the planned 6% because the measured gain spread at gain code 100
        was 1.47 to 1 (232 to 341 ps/V, build/corners4 runs of convert_r1).
-     - gain_r1 and gain_r2 at every corner.
+     - gain_r1 and gain_r2 at every corner, met in the sign-off run (313 to
+       322 ps/V and 626 to 671 ps/V after the search; slow_cold uses code 111
+       in both ranges).
    * - R4
      - Fine time steps make the whole run 57 to 86 minutes on 8 cores.
      - high
@@ -60,9 +62,11 @@ is named.
      - Devices between boosted nodes and rails are protected, and the source
        is steered away from X about 60 ps after the crossing, which holds Y
        near 1.1 V at most.
-     - ``tools/stress.py`` in CI (``make stress``): |Vgs|, |Vgd| and |Vds|
+     - ``tools/stress.py`` in CI (``make stress``): ``|Vgs|``, ``|Vgd|`` and ``|Vds|``
        of every MOS at fast_hot over a start-up and a sine record in each
-       range.
+       range. The CI run read 1.583 V at most (a source unit at start-up).
+       Gate-to-bulk is left out as the listed exception, which also covers
+       the two bootstrap devices whose gate is the boosted gate node.
    * - R6
      - A trim code found in one range leaves about 5 ps in the other.
      - medium
@@ -75,14 +79,17 @@ is named.
      - medium
      - The sensing NMOS is 4 um by 0.5 um and the PMOS 4 um by 0.25 um
        (``ip/sense.sp``), and the source units have 20 um2 of gate in all.
-     - offset_untrimmed (30 samples), both ranges.
+     - offset_untrimmed (30 samples), both ranges. Missed in the sign-off
+       run: mean -6.8 ps and 3 sigma 34.8 ps, so the low side reads
+       -41.5 ps (listed).
    * - R8
      - A sine input moves a healthy bootstrap capacitor by 25 to 50 mV, so
        the settling figure reads about 24 against 10.
      - medium
      - DC input at 0.60 V, each capacitor read at a fixed instant near the
        end of its charging phase. A trace that never settles reads 25.
-     - bootstrap_settle; ``tests/test_measure.py``.
+     - bootstrap_settle (3 to 4 cycles in the sign-off run);
+       ``tests/test_measure.py``.
    * - R9
      - Shared bias lines let one half's kick move the other half's edge by
        about 0.8 ps.
@@ -115,7 +122,7 @@ that made it.
      - Result
    * - Time-step halving (R2, R4)
      - ``make halving``
-     - Not run yet.
+     - Not run yet (listed in ``signoff/pending``).
    * - Two-half coupling (R9)
      - ``make coupling``
      - Unmet. At typ the held half's edge, taken from the shared PH2 edge,

@@ -1,6 +1,6 @@
-=================
+==================
 lazyslope failures
-=================
+==================
 
 Each design failure met on the way is kept here with its cause and its fix.
 Block benches named here were scratch decks, not kept in the project.
@@ -161,4 +161,28 @@ Block benches named here were scratch decks, not kept in the project.
        are open, so the operating point had no DC path for them.
      - A 1 Tohm shunt on every node (``rshunt`` in the sign-off options and
        the stress check).
+   * - At 500 MS/s the range-2 record stopped at a cycle with no output edge.
+     - At the smallest input the range-2 edge comes after the 2 ns period
+       ends, as the ramp and the trim hold take about 1.9 ns.
+     - Open (the stretch row is listed in ``signoff/pending``).
+
+5. Rows still open
+==================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Trim reach of -37.8 and +40.6 ps at fast_hot, and a 5.99 ps step at
+       slow_cold, in the sign-off run.
+     - The trim step still follows the MOS corner about 2.2 to 1, largely
+       through the late trip of the first buffer stage at slow_cold.
+     - Open, first attempt (listed in ``signoff/pending``).
+   * - Untrimmed offset of -41.5 ps at mean minus 3 sigma (30 samples).
+     - Not yet broken down by device. The minimum-size inverters that set the
+       trim hold time are the first suspects.
+     - Open, first attempt (listed in ``signoff/pending``).
 
