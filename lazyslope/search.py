@@ -64,8 +64,7 @@ class Session:
         at = testbench.corner()
         self.volts, self.folder, self.period = at["vdd"], at["folder"], stimulus.period
         self.stimulus, self.end, self.step = stimulus, end, step
-        deck = testbench.deck(self.folder / f"{name}.sp", self.volts, stimulus, range_number,
-                              end=end, saves=saves)
+        deck = testbench.deck(self.folder / f"{name}.sp", self.volts, stimulus, range_number, saves=saves)
         self.simulator = Ngspice(deck, self.folder / f"{name}.log")
 
     def set_code(self, prefix, code, width):

@@ -54,7 +54,7 @@ class Stimulus:
         return " ".join(f"{time:.6e} {volts:.6f}" for time, volts in points)
 
 
-def deck(path, volts, stimulus, range_number, gain_code=4, trim_code=16, end=None, saves=(),
+def deck(path, volts, stimulus, range_number, gain_code=4, trim_code=16, saves=(),
          supply_ramp=None, header=None, netlist=None):
     """Write the converter testbench. Code and range pins are DC sources that alter can change.
 
