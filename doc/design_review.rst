@@ -35,7 +35,8 @@ is named.
      - The model is to compose block curves of S1, alpha(Vin), C(V) at X,
        I(V) and the sensing delay. The transistor floor is shown by halving
        the time step.
-     - The model is not built yet (listed). Halving run: section 2.
+     - The model is not built yet (listed). Halving run: section 2, where
+       range 2 moved 3.6 dB.
    * - R3
      - A coarse path of 4% steps cannot cover a 1.42 to 1 gain spread.
      - high
@@ -122,7 +123,11 @@ that made it.
      - Result
    * - Time-step halving (R2, R4)
      - ``make halving``
-     - Not run yet (listed in ``signoff/pending``).
+     - At typ, halving the step from 5 to 2.5 ps moved THD from -52.74 to
+       -53.62 dB in range 1 (0.9 dB) and from -53.98 to -57.57 dB in range 2
+       (3.6 dB), with the same gain codes. Range 1 meets the 1 dB criterion
+       and range 2 does not, so its CI figure at 5 ps is pessimistic by
+       about 3.6 dB (listed in ``signoff/pending``).
    * - Two-half coupling (R9)
      - ``make coupling``
      - Unmet. At typ the held half's edge, taken from the shared PH2 edge,

@@ -185,4 +185,9 @@ Block benches named here were scratch decks, not kept in the project.
      - Not yet broken down by device. The minimum-size inverters that set the
        trim hold time are the first suspects.
      - Open, first attempt (listed in ``signoff/pending``).
+   * - Range-2 THD moved 3.6 dB when the time step was halved at typ.
+     - Edge times carry the 5 ps step's error, and the range-2 ramp is the
+       slower one.
+     - Open: the CI figure is the pessimistic one (listed in
+       ``signoff/pending``).
 

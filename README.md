@@ -52,11 +52,11 @@ search, and offsets at gain code 100 (untrimmed) or after the trim search.
 | thd_r2 | at most -45 dB | -53.977 | -53.642 | -63.638 | met |
 | gain_r1 | at least 304, at most 336 ps/V | 321.903 | 313.094 | 318.39 | met |
 | gain_r2 | at least 608, at most 672 ps/V | 636.131 | 670.987 | 625.727 | met |
-| offset_untrimmed | at least -40, at most 40 ps | -41.5 to 28.0 (mean and 3 sigma, 30 samples) |  |  | missed |
+| offset_untrimmed | at least -40, at most 40 ps | -41.5 to 28.0 (mean and 3 sigma, 30 samples) |  |  | pending |
 | offset_trimmed | at least -4, at most 4 ps | -1.527 to 1.579 (5 samples) | -2.266 to 2.161 (5 samples) | -1.079 to 0.493 (5 samples) | met |
-| trim_low | at most -45 ps | -48.529 | -68.539 | -37.837 | missed |
-| trim_high | at least 45 ps | 53.212 | 76.699 | 40.645 | missed |
-| trim_step | at most 5 ps | 3.986 | 5.989 | 2.741 | missed |
+| trim_low | at most -45 ps | -48.529 | -68.539 | -37.837 | pending |
+| trim_high | at least 45 ps | 53.212 | 76.699 | 40.645 | pending |
+| trim_step | at most 5 ps | 3.986 | 5.989 | 2.741 | pending |
 | bootstrap_settle | at most 10 cycles | 3 | 4 | 3 | met |
 | power_r1 | at most 2.5 mW | 1.6277 |  |  | met |
 | power_r2 | at most 2.5 mW | 1.6372 |  |  | met |
@@ -67,7 +67,8 @@ search, and offsets at gain code 100 (untrimmed) or after the trim search.
 | thd_500_r2 | at most -45 dB |  |  |  | stretch, not met |
 
 The THD record is 64 coherent samples of 193.75 MHz at full scale. The rows
-marked missed stand in `signoff/pending` with their figures. The 500 MS/s
+marked pending are missed and stand in `signoff/pending` with their
+figures, so the run ends SIGNOFF OPEN. The 500 MS/s
 rows are stretch rows, run at typ only.
 
 ## 3. Ports
@@ -109,6 +110,7 @@ Each bench was timed in the same run from the file times of its run
 folders. Every run is one ngspice thread, so the wall-clock seconds below
 stand for the CPU seconds of one run. The whole sign-off run took 41 minutes
 on 8 cores and all of CI about 46 minutes, over the 30 minutes aimed at;
+a second CI run that shared the machine with `make halving` took 55 minutes;
 trim_search (15 runs) and offset (30 samples) take most of it.
 
 | Bench | Runs in CI | Seconds per run at typ | Seconds per run, slow_cold / fast_hot |
