@@ -17,12 +17,13 @@ SLOTS = 4
 LEAD = 12
 
 
-def successive(trial, width, keep):
+def nearest(trial, width, keep, distance):
     """Successive approximation over a monotonic code, then the nearer of
     the last code and the one above it.
 
-    trial(code) returns a figure; keep(figure) says the bit stays set.
-    Returns the chosen code and every figure measured, by code.
+    trial(code) returns a figure, keep(figure) says the bit stays set and
+    distance(figure) ranks the two candidates. Returns the chosen code and
+    every figure measured, by code.
     """
     figures, code = {}, 0
 
@@ -34,23 +35,20 @@ def successive(trial, width, keep):
     for bit in reversed(range(width)):
         if keep(measured(code | 1 << bit)):
             code |= 1 << bit
-    return code, figures, measured
+    candidates = [code] + [code + 1] * (code < 2 ** width - 1)
+    return min(candidates, key=lambda candidate: distance(measured(candidate))), figures
 
 
 def gain_code(trial, target):
     """Gain code whose gain is nearest the target. A larger code adds
     source current, so the gain falls as the code rises."""
-    code, figures, measured = successive(trial, GAIN_BITS, lambda gain: gain > target)
-    candidates = [code] + [code + 1] * (code < 2 ** GAIN_BITS - 1)
-    return min(candidates, key=lambda candidate: abs(measured(candidate) - target)), figures
+    return nearest(trial, GAIN_BITS, lambda gain: gain > target, lambda gain: abs(gain - target))
 
 
 def trim_code(trial):
     """Trim code whose time offset is nearest zero. A larger code delays
     OUTP, so the offset falls as the code rises."""
-    code, figures, measured = successive(trial, TRIM_BITS, lambda offset: offset > 0)
-    candidates = [code] + [code + 1] * (code < 2 ** TRIM_BITS - 1)
-    return min(candidates, key=lambda candidate: abs(measured(candidate))), figures
+    return nearest(trial, TRIM_BITS, lambda offset: offset > 0, abs)
 
 
 # ----------------------------------------------------------------------
