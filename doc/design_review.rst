@@ -155,9 +155,13 @@ simulation.
      - The signoff corners pair large MIM with low supply and small MIM with
        high supply, so the trim step extremes (large MIM at 1.32 V, small MIM
        at 1.08 V) and fast and hot at 1.08 V are never simulated.
-     - Not built yet. The crossing configuration ``runs/crossings.toml`` holds
-       these corners and ``make crossings`` runs the shortest benches there,
-       but it has not been run (listed in ``signoff/pending``).
+     - Still open, and listed in ``signoff/pending``. The case held: the
+       crossing configuration ``runs/crossings.toml`` holds these corners,
+       and ``make crossings`` ran trim_range and startup there. The largest
+       trim step is 4.21 ps at 1.32 V with wcs caps and 5.07 ps slow and
+       hot, and the reach is -44.2 and +48.1 ps at 1.08 V with bcs caps and
+       -35.5 and +37.7 ps fast and hot at 1.08 V, short of 45 ps. Start-up
+       settles within 4 cycles at every crossing.
    * - 2
      - A bootstrap capacitor that stops a threshold below VDD settles early
        and passes the start-up row.

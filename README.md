@@ -130,7 +130,8 @@ trim_search (15 runs) and offset (30 samples) take most of it.
 The figures above come from transistor schematics with estimated wire
 loads. The half-channel core is not drawn yet, and neither the Python model
 of the converter's errors and noise nor the planted faults exist yet. The
-crossing corners have a make target that has not been run. Each of these,
+crossing corners have been run for trim_range and startup only, and the
+trim misses its reach and step there as at the corners. Each of these,
 and every row not met, is listed with its reason in `signoff/pending`,
 which CI prints.
 
