@@ -26,19 +26,18 @@ def sweep(name, sides, held):
     session = search.Session(name, stimulus, 1, end, 5e-12, saves=[PHASE])
     waves = session.finish(["v(outp)", "v(outn)", PHASE])
     volts = session.volts
-    cycles = [cycle for cycle, _ in levels]
-    edges = measure.cycle_edges(waves["time"], waves[f"v({held})"], volts / 2,
-                                [cycle * PERIOD for cycle in cycles], PERIOD)
+    cycles = np.array([cycle for cycle, _ in levels])
+    starts = cycles * PERIOD
+    edges = measure.cycle_edges(waves["time"], waves[f"v({held})"], volts / 2, starts, PERIOD)
     if any(len(rises) != 1 for rises, _ in edges):
         raise measure.MeasureError(f"{held} does not rise once in every cycle of the sweep")
-    phases = measure.cycle_edges(waves["time"], waves[PHASE], volts / 2, [cycle * PERIOD for cycle in cycles], PERIOD)
+    phases = measure.cycle_edges(waves["time"], waves[PHASE], volts / 2, starts, PERIOD)
     if any(len(rises) != 1 for rises, _ in phases):
         raise measure.MeasureError("PH2 does not rise once in every cycle of the sweep")
     released = np.array([rises[0] for rises, _ in phases])
     times = np.array([rises[0] for rises, _ in edges]) - released
-    shared = released - np.array(cycles) * PERIOD
-    delays = measure.time_differences(waves["time"], waves["v(outp)"], waves["v(outn)"], volts / 2,
-                                      [cycle * PERIOD for cycle in cycles], PERIOD)
+    shared = released - starts
+    delays = measure.time_differences(waves["time"], waves["v(outp)"], waves["v(outn)"], volts / 2, starts, PERIOD)
     return np.ptp(times) * 1e12, np.ptp(shared) * 1e12, delays * 1e12
 
 
