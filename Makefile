@@ -4,16 +4,18 @@
 PYTHON  ?= python3
 CONFIG  := signoff/lazyslope.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORES   := $(shell nproc)
+CHECKS  := stress $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: typ test setup pytest stress signoff halving coupling crossings timing cases clean
+.PHONY: typ test setup pytest checks stress signoff halving coupling codes margin crossings timing cases clean
 
 # converter at typical
 typ: setup
 	signoff sim $(CONFIG) convert_r1 convert_r2 --corner typ -j 2
 
 # what CI runs
-test: setup pytest stress signoff
+test: setup pytest checks
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore pytest numpy
@@ -21,21 +23,36 @@ setup:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-stress:
-	$(PYTHON) tools/stress.py --folder build/stress
-
-signoff:
-	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
-	done; \
+# The stress check and every configuration run side by side, each into its
+# own log, which is printed whole once all have ended.
+checks: layout
+	@mkdir -p build/logs
+	@status=0; $(MAKE) --no-print-directory -k -j $(words $(CHECKS)) $(CHECKS) || status=1; \
+	for check in $(CHECKS); do echo "---- $$check"; cat build/logs/$$check.log; done; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
+
+stress:
+	@mkdir -p build/logs
+	signoff sim $(CONFIG) stress --corner fast_hot --out build/stress > build/logs/stress.log 2>&1
+
+signoff-%:
+	@mkdir -p build/logs
+	signoff run signoff/$*.toml -j $(CORES) > build/logs/signoff-$*.log 2>&1
+
+signoff: $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
 # design-review runs, recorded in doc/design_review.rst
 halving:
-	signoff sim $(CONFIG) convert_r1 convert_r2 --corner typ -D step=2.5e-12 --out build/halving -j 2
+	signoff sim $(CONFIG) convert_r1 convert_r2 --corner typ -D record_step=1.25e-12 --out build/halving -j 2
 
 coupling:
 	signoff sim $(CONFIG) coupling --corner typ --out build/coupling
+
+codes:
+	signoff sim $(CONFIG) thd_codes_r1 thd_codes_r2 --corner typ --out build/codes -j 2
+
+margin:
+	signoff sim $(CONFIG) margin --corner typ,slow_cold,fast_hot --out build/margin -j 3
 
 timing:
 	$(PYTHON) tools/bench_times.py
@@ -49,4 +66,12 @@ clean:
 # crossings, outside CI, before the corners are closed
 CROSSINGS := slow_hot,fast_cold_low,fast_hot_low,typ_wcs_high,typ_bcs_low
 crossings:
-	signoff sim runs/crossings.toml trim_range startup --corner $(CROSSINGS) --out build/crossings -j 4
+	signoff sim runs/crossings.toml trim_range startup convert_r1 convert_r2 --corner $(CROSSINGS) --out build/crossings -j 4
+
+# drawn half-channel core
+.PHONY: layout
+layout: build/layout/vtc_core.gds
+
+build/layout/vtc_core.gds: layout/vtc_core.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vtc_core.py

@@ -7,6 +7,7 @@ the common mode, so dt passes through zero. The held half's edge, taken
 from the rising PH2 edge that both halves share, should not move: its spread
 over the sweep is the coupling between the halves. A shift of the shared
 phase moves both edges and leaves dt alone, so it is printed apart."""
+import argparse
 import sys
 
 import numpy as np
@@ -19,11 +20,15 @@ LEVELS = 11
 PHASE = "v(xbench.xdut.ph2)"
 
 
-def sweep(name, sides, held):
-    levels = [(search.LEAD + 1 + index, volts) for index, volts in enumerate(np.linspace(-0.25, 0.25, LEVELS))]
+def sweep(name, sides, held, step):
+    # Up and back down: both visits of a level average to the same cycle, so
+    # a linear drift of the bias legs cancels from the level means.
+    ramp = np.linspace(-0.25, 0.25, LEVELS)
+    order = np.concatenate([ramp, ramp[::-1]])
+    levels = [(search.LEAD + 1 + index, volts) for index, volts in enumerate(order)]
     stimulus = testbench.Stimulus(PERIOD, levels, sides=sides)
-    end = (search.LEAD + LEVELS + 2) * PERIOD
-    session = search.Session(name, stimulus, 1, end, 5e-12, saves=[PHASE])
+    end = (search.LEAD + len(levels) + 2) * PERIOD
+    session = search.Session(name, stimulus, 1, end, step, saves=[PHASE])
     waves = session.finish(["v(outp)", "v(outn)", PHASE])
     volts = session.volts
     cycles = np.array([cycle for cycle, _ in levels])
@@ -38,12 +43,21 @@ def sweep(name, sides, held):
     times = np.array([rises[0] for rises, _ in edges]) - released
     shared = released - starts
     delays = measure.time_differences(waves["time"], waves["v(outp)"], waves["v(outn)"], volts / 2, starts, PERIOD)
-    return np.ptp(times) * 1e12, np.ptp(shared) * 1e12, delays * 1e12
+    return np.ptp(visits(times)) * 1e12, np.ptp(visits(shared)) * 1e12, delays * 1e12
+
+
+def visits(values):
+    """Mean of the two visits of each level, the way up and the way down."""
+    values = np.asarray(values)
+    return (values[:LEVELS] + values[LEVELS:][::-1]) / 2
 
 
 def main():
-    spread_n, phase_n, delays_p = sweep("sweep_inp", (2.0, 0.0), "outn")
-    spread_p, phase_p, delays_n = sweep("sweep_inn", (0.0, -2.0), "outp")
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--step", type=float, default=5e-12)
+    step = parser.parse_args().step
+    spread_n, phase_n, delays_p = sweep("sweep_inp", (2.0, 0.0), "outn", step)
+    spread_p, phase_p, delays_n = sweep("sweep_inn", (0.0, -2.0), "outp", step)
     print(f"dt over the INP sweep: {delays_p.min():.2f} ps to {delays_p.max():.2f} ps", file=sys.stderr)
     print(f"dt over the INN sweep: {delays_n.min():.2f} ps to {delays_n.max():.2f} ps", file=sys.stderr)
     print(f"phase_shift_ps = {max(phase_n, phase_p):.4f}")

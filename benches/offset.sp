@@ -8,7 +8,7 @@
 
 .param vdd=1.2
 .param period=2.5n
-.param switch='10*period-0.32*period'
+.param switch='5*period-0.32*period'
 
 * supply, clock and zero input
 VDD    vdd    0  {vdd}
@@ -16,9 +16,9 @@ VCLK   clks   0  pulse(0 {vdd} 0 50p 50p {period/2-50p} {period})
 VINP   inps   0  0.6
 VINN   inns   0  0.6
 
-* range 1 for cycles 0 to 9, range 2 from cycle 10
-* The bias legs take about 20 ns to settle from the operating point, so
-* range 1 is read in cycle 8 and range 2 in cycle 11.
+* range 1 for cycles 0 to 4, range 2 from cycle 5
+* Range 1 is read in cycle 4 and range 2 in cycle 7, after the source
+* legs (about 4 ns) have settled from the operating point.
 VRANGE range  0  pwl(0 0 {switch} 0 {switch+50p} {vdd})
 
 * gain code 100, trim code 10000
@@ -35,7 +35,7 @@ XBENCH vdd 0 inps inns clks range gain2 gain1 gain0 trim4 trim3 trim2 trim1 trim
 
 .control
 save v(outp) v(outn)
-tran 5p 30n
+tran 5p 20n
 set wr_singlescale
 set wr_vecnames
 wrdata offset.txt v(outp) v(outn)

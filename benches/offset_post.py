@@ -9,13 +9,13 @@ from pathlib import Path
 from lazyslope import measure
 
 PERIOD = 2.5e-9
-CYCLES = {"r1": 8, "r2": 11}
+CYCLES = {"r1": 4, "r2": 7}
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     volts = float(os.environ["SIGNOFF_VDD"])
-    waves = measure.read_waves(folder / "offset.txt", ["v(outp)", "v(outn)"], end=30e-9)
+    waves = measure.read_waves(folder / "offset.txt", ["v(outp)", "v(outn)"], end=20e-9)
     offsets = {}
     for name, cycle in CYCLES.items():
         delays = measure.time_differences(waves["time"], waves["v(outp)"], waves["v(outn)"], volts / 2,

@@ -9,7 +9,7 @@
 .param vdd=1.2
 .param period=2.5n
 .param first=12
-.param change='-0.32*period'
+.param change='-0.16*period'
 
 * supply, clock and zero input
 VDD    vdd    0  {vdd}
@@ -17,13 +17,16 @@ VCLK   clks   0  pulse(0 {vdd} 0 50p 50p {period/2-50p} {period})
 VINP   inps   0  0.6
 VINN   inns   0  0.6
 VRANGE range  0  0
+
+* gain code 100
 VGAIN2 gain2  0  {vdd}
 VGAIN1 gain1  0  0
 VGAIN0 gain0  0  0
 
 * binary count
 * Code k holds in cycle first+k, after 12 cycles for the bias legs to
-* settle. Each bit changes in the track phase, while the trim node is low.
+* settle. Each bit changes late in the track phase, once the trim node has
+* been reset, so that a bank unit never opens while Y is high.
 VTRIM0 trim0  0  pulse(0 {vdd} {(first+1)*period+change}  50p 50p {1*period-50p}  {2*period})
 VTRIM1 trim1  0  pulse(0 {vdd} {(first+2)*period+change}  50p 50p {2*period-50p}  {4*period})
 VTRIM2 trim2  0  pulse(0 {vdd} {(first+4)*period+change}  50p 50p {4*period-50p}  {8*period})

@@ -12,6 +12,10 @@ PERIOD = 2.5e-9
 LEVELS = 3
 TRIALS = 6
 
+# One cycle a trial: the offsets of a code measured one and two cycles after
+# its change agreed within 0.05 ps at typ.
+SPACING = 1
+
 
 def main():
     parser = argparse.ArgumentParser()
@@ -21,7 +25,7 @@ def main():
     # Three staircase levels per gain trial keep this bench short. The
     # nine-level gain is reported by convert_r1 and convert_r2.
     slot_length = 1 + LEVELS
-    part_length = search.SLOTS * slot_length + 2 * TRIALS
+    part_length = search.SLOTS * slot_length + SPACING * TRIALS
     starts = {1: search.LEAD, 2: search.LEAD + part_length + 1}
     slots = {number: [search.staircase(testbench.RANGES[number]["span"], first + slot_length * slot, LEVELS)
                       for slot in range(search.SLOTS)] for number, first in starts.items()}
@@ -37,7 +41,7 @@ def main():
         if number == 2:
             session.set_range(2)
         gain, _ = search.run_gain_search(session, slots[number], testbench.RANGES[number]["target"])
-        trim, offsets = search.run_trim_search(session, first + search.SLOTS * slot_length, TRIALS)
+        trim, offsets = search.run_trim_search(session, first + search.SLOTS * slot_length, TRIALS, SPACING)
         residuals[number] = offsets[trim] * 1e12
         print(f"gain_code_r{number} = {gain}")
         print(f"trim_code_r{number} = {trim}")

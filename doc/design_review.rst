@@ -138,8 +138,8 @@ that made it.
        capacitor on IBIAS read 0.55 and 0.65 ps from the clock edge. The
        remaining path is not found yet (listed in ``signoff/pending``).
 
-3. Cases from the second review
-===============================
+3. Cases from a second reading of the plan
+==========================================
 
 Three cases were raised by a second reading of the plan, without
 simulation.
@@ -174,3 +174,125 @@ simulation.
      - Fixed. Both benches keep the value of larger magnitude with its sign
        (``measure.larger``), tested with values of opposite sign in both
        orders.
+
+4. Second review
+================
+
+The landed design was read again from its netlists, a typical waveform and
+fixed-code records. Each finding below names the run or test that covers
+it. Schematic figures come from runs before the core was drawn, and
+extracted figures from runs on the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 32 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - high
+     - S fell over about 300 ps and drove the trim's pull-up directly, so
+       the trim step followed the MOS corner (2.74 ps at fast_hot, 5.99 ps
+       at slow_cold).
+     - Two sharpening stages follow the sensing inverter (``ip/sense.sp``),
+       so S falls in 45 to 75 ps. The trim current is steered (to VSS
+       between conversions, into the trim node at the edge), each unit is
+       two minimum MIMs in series at 180 uA, and the buffer's first stage
+       trips a little above VDD/2 (``ip/trim.sp``, ``ip/outbuf.sp``). The
+       step equation and the spread of each term stand beside the devices.
+     - trim_low, trim_high and trim_step at the three corners and the five
+       crossings (schematic, section 2).
+   * - S2
+     - high
+     - offset_untrimmed read mean -6.8 ps and 3 sigma 34.8 ps.
+     - Each source leg is 8 units of diode and 36 mirror fingers (was 2 and
+       9), at the same densities, which halves both pairs' share of the
+       current ratio (0.96% and 0.91% sigma to 0.48% and 0.45%). The mean
+       has no systematic term: the nominal offset is -0.1 ps, and with 30
+       samples its standard error is 2.1 ps. Runs with one mismatch group
+       at a time put the sensing chain first (7.5 ps rms), ahead of the
+       source path (4.1 ps).
+     - offset_untrimmed, 30 samples (section 2).
+   * - S3
+     - high
+     - Halving the 5 ps step moved range-2 THD by 3.6 dB. A fixed-code
+       record (typ, range 2, gain code 100) read -55.6 dB at 5 ps, -59.8 dB
+       at 2.5 ps and -60.0 dB at 1.25 ps. The 5 ps error (0.23 ps rms) sat
+       in the fifth and seventh harmonics, the mark of edge times aliased
+       on the step grid. trtol = 1 at 5 ps gave -57.1 dB, and cubic
+       crossing interpolation moved THD by 0.1 dB, so neither fixes it.
+     - THD records take a 2.5 ps step (``record_step``), at 1.5 times the
+       CPU of 5 ps. The searches at zero input keep their own step.
+     - ``make halving`` (records at 1.25 ps against CI's 2.5 ps), section 2.
+   * - S4
+     - high
+     - CI took 46 minutes on 8 cores, about 285 CPU minutes, before the
+       drawn core, the faults and the model. A later machine may have two
+       cores, and CI must end within 120 minutes there.
+     - The source legs settle in about 4 ns, so the command benches wait 4
+       cycles (was 12) and the offset deck reads cycles 4 and 7 (was 8 and
+       11; three seeded samples moved by under 0.03 ps). The trim search
+       takes one cycle a trial and a 10 ps step (residuals moved by under
+       0.02 ps). The stress check and both configurations run side by side.
+       CI prints its own CPU time.
+     - CI's own time and the README's timing table.
+   * - S5
+     - medium
+     - The coupling sweep read 0.95 ps. Part of it was a drift of the bias
+       legs, still settling after the lead-in (0.056 ps a cycle), which the
+       one-way sweep counted as coupling.
+     - The sweep now goes up and back down and averages both visits of a
+       level, which cancels a linear drift. Scratch copies of the converter
+       with one shared net cut at a time (2.5 ps step, typ) read 0.53 and
+       0.34 ps uncut, 0.53 and 0.34 ps with separate bias generators, and
+       0.08 and 0.11 ps with a pulse generator for each half, the same as
+       with every net cut (0.10 and 0.08 ps). The shared phase lines are the
+       path. A phase driver for each half changes the pulse generator's
+       ports and the offset budget, so it waits for its own review (listed).
+     - ``make coupling``
+   * - S6
+     - medium
+     - The latest output edge came about 220 ps before PH2 fell at typ,
+       under the 250 ps of the timing budget, and the range-2 edge missed
+       the 500 MS/s period.
+     - trim_range prints the margin from the latest OUTP edge to the fall of
+       PH2 with the trim at 11111, gain code 000 and the most negative
+       input in each range. The enable path of the source is sized for the
+       wiring of the drawn core.
+     - margin_ps of trim_range at every corner (section 2); thd_500_r2.
+   * - S7
+     - high
+     - THD followed the gain code, 14 to 20 dB worse whenever a branch was
+       off.
+     - An off branch's source node floated on the common drain and swung
+       from 0.49 to 0.76 V with X. Every branch is now steered between X
+       and its own dump, so every unit conducts at every code
+       (``ip/csource.sp``). At code 011 in range 1 this moved THD from
+       -52.5 to -60.7 dB. THD still follows the total current (section 2).
+     - ``make codes``, section 2.
+   * - S8
+     - high
+     - At slow_cold the search ended at code 111 and gain_r2 read 671.0
+       against 672 ps/V, and the range ratio at one code was 2.13, not the
+       1.98 read from gains at two codes.
+     - convert prints the range ratio at the chosen code. The coarse path
+       has 10.5 base units and three binary branches (10.5 to 17.5 units),
+       so slow_cold needs code 110 and fast_hot code 001. The switched C2
+       section is set against the extracted A and Y.
+     - gain_r1, gain_r2 and range_ratio of convert_r1 and convert_r2.
+   * - S9
+     - high
+     - The command benches included ``ip/vtc_core.sp`` after the signoff
+       netlist, and the stress check read ``ip/`` with its own header.
+     - ``lazyslope/testbench.py`` includes a level above the listed cells
+       only when the signoff netlist does not define it, and the stress
+       check is a command bench (``stress``), run by ``signoff sim`` at
+       fast_hot on the configuration's netlist. In a run with the drawn
+       core, its ``run.sp`` defined no ``vtc_core`` and its
+       ``cells.spice`` held the extracted one.
+     - ``tests/test_decks.py``: no deck defines a subcircuit twice, and
+       with a drawn core the deck and the stress check take the extracted
+       ``vtc_core``.

@@ -135,6 +135,37 @@ Block benches named here were scratch decks, not kept in the project.
      - The trim node reset is released about 150 ps after S falls, so the
        charge drains to VSS first. The step then spans 3.0 to 6.2 ps over the
        corners (block bench).
+   * - With S sharpened to a 45 to 75 ps fall, the trim step still spread
+       from 2.2 to 5.0 ps over the corners (block bench).
+     - The buffer's NMOS-skewed first stage tripped near the NMOS threshold,
+       high at ss together with the wcs MIM, and at slow_cold the starver
+       left saturation with 0.23 V of headroom.
+     - The buffer's first stage has a strong PMOS and trips a little above
+       VDD/2, and the trim leg diode is 4 um by 1 um for less overdrive.
+   * - With a sharp S the trim node jumped to 0.2 V within 18 ps at
+       fast_hot, and the 150 ps reset hold no longer absorbed it.
+     - The idle starver sat in triode and released 40 to 60 fC when it
+       turned on.
+     - The starved current is steered, to VSS between conversions and into
+       the trim node at the edge, so the starver never leaves saturation
+       and the hold chain is gone.
+   * - The MSB step came out 25% above the others in trim_range.
+     - The bench changed the code while the trim node was still high, so a
+       newly opened unit's plate was pushed below ground at reset.
+     - The code changes after the trim node has reset, and the bank
+       switches are minimum width. The MSB step is now 3 to 6% above the
+       mean.
+   * - Plate-reset switches, one a bit, made the steps alternate between
+       4.8 and 9.1 ps.
+     - Each switch added the same junction to every bit, whatever its
+       weight, which broke the binary ratio.
+     - The plate-reset switches were dropped.
+   * - Steering 250 uA in each trim raised the typ power from 1.63 to
+       2.24 mW (scratch run).
+     - The current flows all period in both trims, and one minimum MIM a
+       unit needs about 250 uA for a 4 ps step.
+     - Each unit is two minimum MIMs in series, run at 180 uA (2.05 mW in
+       the same scratch run).
 
 4. Testbenches
 ==============
@@ -165,8 +196,64 @@ Block benches named here were scratch decks, not kept in the project.
      - At the smallest input the range-2 edge comes after the 2 ns period
        ends, as the ramp and the trim hold take about 1.9 ns.
      - Open (the stretch row is listed in ``signoff/pending``).
+   * - Halving the 5 ps step moved range-2 THD by 3.6 dB.
+     - Output edges landed on the 5 ps step grid, an error of 0.23 ps rms
+       that fell in the fifth and seventh harmonics. A tighter truncation
+       tolerance (trtol = 1) and cubic crossing interpolation each moved
+       THD by under 1.5 dB.
+     - THD records run at a 2.5 ps step, which moved THD by 0.2 dB against
+       1.25 ps (fixed-code record, range 2, typ).
+   * - The coupling sweep read 0.95 ps, and 0.57 ps with every net between
+       the halves cut in a scratch copy.
+     - The bias legs were still settling after the lead-in, and the
+       one-way sweep read their drift (0.056 ps a cycle) as coupling.
+     - The sweep goes up and back down and averages both visits of a level.
+       The copy with every net cut then read 0.10 ps.
 
-5. Rows still open
+5. Layout
+=========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - LVS refused the schematics of the core.
+     - The estimated wire loads (``cparasitic``) count as ideal elements,
+       which cannot be drawn.
+     - The drawn blocks lost their wire loads, since the extraction
+       replaces them.
+   * - DRC NBL.a flagged every n-well tap.
+     - A 0.78 um ntap1 draws too narrow a buried n-layer.
+     - 1 um ntap1 taps, inside a widened Metal1 rail.
+   * - DRC pSD.b flagged neighbouring PMOS devices.
+     - Each PCell's p+ implant left a 0.29 um gap against a 0.31 um rule.
+     - One p+ implant is drawn over each PMOS group.
+   * - DRC NBL.b flagged taps of two rows facing each other.
+     - The taps of the upper row sat 0.74 um from those of the lower row.
+     - The source-unit row has no taps, and its well joins the next row's.
+   * - A reordered layout shorted the enable net to X, after an earlier
+       version had passed LVS.
+     - The script's net-spacing check did not report shapes that overlap.
+     - Overlapping shapes of two nets now stop the script too.
+   * - TopMetal1 came within 0.6 um of the MIM plates (MIM.e).
+     - A 2.6 um gap between the MIM rows was too tight for the TopMetal1
+       bridges.
+     - A 2.9 um gap.
+   * - The 2.26 um C2 trim unit failed the TopMetal1 minimum width (TM1.a).
+     - Its PCell draws a top plate narrower than 1.64 um.
+     - The top-plate finger covers the whole plate.
+   * - The first extracted core converted 6 of 18 levels at slow_cold, with
+       S up to 0.45 ns later than on the schematic.
+     - About 13 fF of wiring on each minimum-size enable net (enb, en,
+       ph2l), 15 fF on S and 21 fF on X.
+     - The X devices, the enable gates and the sensing chain sit in one
+       cluster, so their nets cross 4 lanes instead of 10. The worst
+       slow_cold edge moved from 1.60 to 1.405 ns (18 of 18 conversions).
+
+6. Rows still open
 ==================
 
 .. list-table::

@@ -8,9 +8,6 @@ XMS    A     gate  B     VSS   sg13_lv_nmos  w=6u    l=0.13u  ng=2  $ settling i
 
 * Bootstrap capacitor
 XCB    cbt   cbb   cap_cmim            w=12u    l=12u              $ 218 fF, gives Vgs near 0.85 VDD against the gate load
-XWB    cbb   VSS   cparasitic          c=3f                         $ bottom plate and wiring estimate
-XWT    cbt   VSS   cparasitic          c=2f                         $ top plate, cbt well and wiring estimate
-XWG    gate  VSS   cparasitic          c=2f                         $ gate wiring estimate
 
 * Charge path
 XMC    cbt   gate  chg   cbt   sg13_lv_pmos  w=3u    l=0.13u  ng=2  $ refills cbt within one off phase at slow_cold

@@ -24,31 +24,20 @@ XMRY  y    PH1  VSS  VSS  sg13_lv_nmos  w=1u    l=0.13u  $ clears Y from 1.1 V i
 XSRC  VDD  VSS  x   VB  enb  GAIN2  GAIN1  GAIN0  csource
 XSEN  VDD  VSS  x   S   sense
 
-* S reset in PH1
-* The sensing PMOS is weak at slow_cold, so S is pulled up at the start of
-* PH1 to clear the trim and the output well before the next period.
-XMRS  S    PH1B  VDD  VDD  sg13_lv_pmos  w=2u    l=0.13u  $ S back to VDD within 100 ps
-
 * source stop after the crossing
-* The source is switched off about 60 ps after S falls, which holds X
-* near 0.6 V and Y under 1.2 V for the rest of PH2.
-XMD1P  sb   S    VDD  VDD  sg13_lv_pmos  w=0.5u  l=0.13u  $ small load on S
-XMD1N  sb   S    VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u  $ small load on S
-XMD2P  sd   sb   VDD  VDD  sg13_lv_pmos  w=0.5u  l=0.13u  $ delay stage
-XMD2N  sd   sb   VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u  $ delay stage
+* The source is switched off about 40 ps after S falls, which holds X
+* near 0.6 V and Y under 1.2 V for the rest of PH2. S is already two gain
+* stages after the sensing inverter, which gives the delay.
 * The NAND takes a local copy of PH2, so that the kick of its output at
 * this half's crossing stays off the phase line that the other half shares.
-XMLP   ph2l PH2B VDD  VDD  sg13_lv_pmos  w=1u    l=0.13u  $ local PH2 copy
-XMLN   ph2l PH2B VSS  VSS  sg13_lv_nmos  w=0.5u  l=0.13u  $ local PH2 copy
-XMNAP1 enb  ph2l VDD  VDD  sg13_lv_pmos  w=1u    l=0.13u  $ enable NAND pull-up
-XMNAP2 enb  sd   VDD  VDD  sg13_lv_pmos  w=1u    l=0.13u  $ enable NAND pull-up
-XMNAN1 enb  ph2l stack VSS  sg13_lv_nmos  w=1u    l=0.13u  $ enable NAND pull-down
-XMNAN2 stack sd   VSS  VSS  sg13_lv_nmos  w=1u    l=0.13u  $ enable NAND pull-down
-
-* estimated wire loads
-XWA   a    VSS  cparasitic  c=3f
-XWY   y    VSS  cparasitic  c=3f
-XWX   x    VSS  cparasitic  c=5f
-XWS   S    VSS  cparasitic  c=3f
+* The rising PH2 edge through ph2l, enb and en starts the ramp, and each
+* of these nets carries 7 to 11 fF of wire, so the enabling edges are
+* driven hard. The stopping edges stay small, because they are not timed.
+XMLP   ph2l PH2B VDD  VDD  sg13_lv_pmos  w=3u    l=0.13u  $ ph2l rise, 7 fF of wire
+XMLN   ph2l PH2B VSS  VSS  sg13_lv_nmos  w=1u    l=0.13u  $ local PH2 copy
+XMNAP1 enb  ph2l VDD  VDD  sg13_lv_pmos  w=1u    l=0.13u  $ source stop, not timed
+XMNAP2 enb  S    VDD  VDD  sg13_lv_pmos  w=1u    l=0.13u  $ source stop, not timed
+XMNAN1 enb  ph2l stack VSS  sg13_lv_nmos  w=3u    l=0.13u  $ enb fall, 11 fF of wire
+XMNAN2 stack S    VSS  VSS  sg13_lv_nmos  w=2u    l=0.13u  $ on before PH2, light load on S
 
 .ends vtc_core

@@ -12,9 +12,9 @@ GAIN_BITS = 3
 TRIM_BITS = 5
 SLOTS = 4
 
-# The bias legs take about 20 ns to settle to their switching average,
-# so the first trial waits 12 cycles after the operating point.
-LEAD = 12
+# The source legs settle in about 4 ns, and two slots at one code agreed
+# within 0.12% after a 3-cycle lead-in, so the first trial waits 4 cycles.
+LEAD = 4
 
 
 def nearest(trial, width, keep, distance):
@@ -111,14 +111,15 @@ def run_gain_search(session, slots, target):
     return code, gains
 
 
-def run_trim_search(session, first_cycle, trials):
-    """Delay trim search at zero input, two cycles a trial. Unused trials repeat the chosen code."""
+def run_trim_search(session, first_cycle, trials, spacing):
+    """Delay trim search at zero input, spacing cycles a trial, the last one
+    measured. Unused trials repeat the chosen code."""
     used = []
 
     def trial(code):
-        cycle = first_cycle + 2 * len(used)
+        cycle = first_cycle + spacing * (len(used) + 1) - 1
         session.set_code("vtrim", code, TRIM_BITS)
-        offset = session.delays([cycle + 1])[0]
+        offset = session.delays([cycle])[0]
         used.append(code)
         print(f"trim code {code:05b}: {offset * 1e12:.2f} ps", file=sys.stderr)
         return offset

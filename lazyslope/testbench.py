@@ -2,6 +2,7 @@
 # testbench.py   converter testbench decks for the command benches
 # ----------------------------------------------------------------------
 import os
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -10,7 +11,12 @@ STDCELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spic
 COMMON_MODE = 0.6
 EDGE = 50e-12
 RANGES = {1: {"span": 1.0, "target": 320e-12, "pin": 0}, 2: {"span": 0.5, "target": 640e-12, "pin": 1}}
-LEAF_CELLS = ["pulsegen", "biasgen", "bootswitch", "c2bank", "csource", "sense", "trim", "outbuf"]
+
+# Levels above the listed cells, each with the subcircuit its file defines.
+# A level that signoff's netlist already holds (a drawn vtc_core, extracted)
+# is taken from there and never from its schematic.
+LEVELS = [("vtc_core", ROOT / "ip" / "vtc_core.sp"), ("lazyslope", ROOT / "ip" / "lazyslope.sp"),
+          ("harness", ROOT / "benches" / "harness.sp"), ("sg13g2_inv_4", Path(STDCELLS))]
 
 
 def corner():
@@ -21,6 +27,18 @@ def corner():
                 "folder": Path(os.environ["SIGNOFF_DIR"])}
     except KeyError as missing:
         raise SystemExit(f"not run by signoff: {missing} is not set") from None
+
+
+def defined(path):
+    """Names of the subcircuits that a netlist file defines, lower case."""
+    text = Path(path).read_text(errors="replace")
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)}
+
+
+def levels(netlist):
+    """Files to include after the netlist: every level that it does not define."""
+    held = defined(netlist)
+    return [path for name, path in LEVELS if name not in held]
 
 
 def bits(code, width):
@@ -71,14 +89,9 @@ def deck(path, volts, stimulus, range_number, gain_code=4, trim_code=16, saves=(
     sine = ""
     if stimulus.sine_amplitude:
         sine = f"sin(0 {{sign}}{stimulus.sine_amplitude / 2:.6f} {stimulus.sine_frequency:.8e} {stimulus.sine_start + EDGE:.6e})"
-    lines = [
-        "* lazyslope converter testbench",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT}/ip/vtc_core.sp",
-        f".include {ROOT}/ip/lazyslope.sp",
-        f".include {ROOT}/benches/harness.sp",
-        f".include {STDCELLS}",
+    lines = ["* lazyslope converter testbench", f".include {header}", f".include {netlist}"]
+    lines += [f".include {path}" for path in levels(netlist)]
+    lines += [
         "",
         f"vdd    vdd   0  {supply}",
         f"vclk   clks  0  pulse(0 {volts} 0 {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})",

@@ -4,7 +4,9 @@
 # ----------------------------------------------------------------------
 """Runs each bench at typ through signoff sim, several at once, and prints
 the CPU seconds that each one's process tree used (two mismatch samples
-for benches whose rows have samples)."""
+for benches whose rows have samples). With --run FOLDER it reads a finished
+signoff run instead: the seconds from each run folder's first file to its
+last, which on one ngspice thread a run stand for its CPU seconds."""
 import argparse
 import os
 import subprocess
@@ -15,11 +17,44 @@ from pathlib import Path
 CONFIG = Path("signoff/lazyslope.toml")
 
 
+def spans(folder):
+    """{bench: {corner: [seconds of each run]}} from the run folders of a signoff run."""
+    found = {}
+    for run in sorted(Path(folder).glob("spec/*/*")):
+        times = [path.stat().st_mtime for path in run.iterdir() if path.is_file()]
+        if len(times) < 2:
+            continue
+        corner = run.name.split("_sample_")[0]
+        found.setdefault(run.parent.name, {}).setdefault(corner, []).append(max(times) - min(times))
+    return found
+
+
+def print_spans(folder):
+    found = spans(folder)
+    if not found:
+        print(f"no run folders under {folder}/spec", file=sys.stderr)
+        return 1
+    print("| Bench | Runs | Mean seconds a run, by corner | Seconds in all |")
+    print("|---|---|---|---|")
+    total = 0
+    for bench, corners in sorted(found.items()):
+        runs = sum(len(seconds) for seconds in corners.values())
+        seconds = sum(sum(values) for values in corners.values())
+        total += seconds
+        means = ", ".join(f"{corner} {sum(values) / len(values):.0f}" for corner, values in sorted(corners.items()))
+        print(f"| {bench} | {runs} | {means} | {seconds:.0f} |")
+    print(f"| all | | | {total:.0f} |")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("benches", nargs="*")
     parser.add_argument("-j", "--jobs", type=int, default=4)
+    parser.add_argument("--run", help="a finished signoff run's folder to read instead")
     arguments = parser.parse_args()
+    if arguments.run:
+        return print_spans(arguments.run)
     names = arguments.benches or [bench["name"] for bench in tomllib.loads(CONFIG.read_text())["bench"]]
     rows = tomllib.loads(Path("signoff/lazyslope.limits.toml").read_text())["spec"]
     sampled = {row["figure"].split(".")[0] for row in rows if row.get("samples")}
