@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)
 .PHONY: typ test setup pytest checks stress signoff halving coupling codes margin crossings timing cases clean
 
 # converter at typical
-typ: setup
+typ: setup layout
 	signoff sim $(CONFIG) convert_r1 convert_r2 --corner typ -j 2
 
 # what CI runs
@@ -31,27 +31,27 @@ checks: layout
 	for check in $(CHECKS); do echo "---- $$check"; cat build/logs/$$check.log; done; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
-stress:
+stress: layout
 	@mkdir -p build/logs
 	signoff sim $(CONFIG) stress --corner fast_hot --out build/stress > build/logs/stress.log 2>&1
 
-signoff-%:
+signoff-%: layout
 	@mkdir -p build/logs
 	signoff run signoff/$*.toml -j $(CORES) > build/logs/signoff-$*.log 2>&1
 
 signoff: $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
 # design-review runs, recorded in doc/design_review.rst
-halving:
+halving: layout
 	signoff sim $(CONFIG) convert_r1 convert_r2 --corner typ -D record_step=1.25e-12 --out build/halving -j 2
 
-coupling:
+coupling: layout
 	signoff sim $(CONFIG) coupling --corner typ --out build/coupling
 
-codes:
+codes: layout
 	signoff sim $(CONFIG) thd_codes_r1 thd_codes_r2 --corner typ --out build/codes -j 2
 
-margin:
+margin: layout
 	signoff sim $(CONFIG) margin --corner typ,slow_cold,fast_hot --out build/margin -j 3
 
 timing:
@@ -65,7 +65,7 @@ clean:
 
 # crossings, outside CI, before the corners are closed
 CROSSINGS := slow_hot,fast_cold_low,fast_hot_low,typ_wcs_high,typ_bcs_low
-crossings:
+crossings: layout
 	signoff sim runs/crossings.toml trim_range startup convert_r1 convert_r2 --corner $(CROSSINGS) --out build/crossings -j 4
 
 # drawn half-channel core

@@ -63,9 +63,10 @@ is named.
      - Devices between boosted nodes and rails are protected, and the source
        is steered away from X about 60 ps after the crossing, which holds Y
        near 1.1 V at most.
-     - ``tools/stress.py`` in CI (``make stress``): ``|Vgs|``, ``|Vgd|`` and ``|Vds|``
-       of every MOS at fast_hot over a start-up and a sine record in each
-       range. The CI run read 1.583 V at most (a source unit at start-up).
+     - The stress bench in CI (``benches/stress.py``, ``make stress``):
+       ``|Vgs|``, ``|Vgd|`` and ``|Vds|`` of every MOS at fast_hot over a
+       start-up and a sine record in each range, on the extracted core. The
+       clean-clone CI run read 1.481 V at most.
        Gate-to-bulk is left out as the listed exception, which also covers
        the two bootstrap devices whose gate is the boosted gate node.
    * - R6
@@ -111,8 +112,8 @@ is named.
 2. Runs for the review
 ======================
 
-The runs below are make targets outside CI. Each result names the command
-that made it.
+The runs below are make targets outside CI. Each result names the run that
+made it, and says whether the core was the schematic or the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -121,22 +122,47 @@ that made it.
    * - Run
      - Command
      - Result
-   * - Time-step halving (R2, R4)
+   * - Time-step halving (R2, R4, S3)
      - ``make halving``
-     - At typ, halving the step from 5 to 2.5 ps moved THD from -52.74 to
-       -53.62 dB in range 1 (0.9 dB) and from -53.98 to -57.57 dB in range 2
-       (3.6 dB), with the same gain codes. Range 1 meets the 1 dB criterion
-       and range 2 does not, so its CI figure at 5 ps is pessimistic by
-       about 3.6 dB (listed in ``signoff/pending``).
-   * - Two-half coupling (R9)
+     - On the extracted core at typ, before the C2 section was set against
+       the extraction (gain code 000 in both ranges), THD moved from
+       -50.76 to -50.87 dB in range 1 (0.12 dB) and from -67.43 to
+       -67.40 dB in range 2 (0.03 dB) when the record step went from 2.5 to
+       1.25 ps. Each run took 778 s at 2.5 ps and about 1450 s at 1.25 ps.
+       The first landing's 5 ps step had moved range 2 by 3.6 dB.
+   * - Two-half coupling (R9, S5)
      - ``make coupling``
-     - Unmet. At typ the held half's edge, taken from the shared PH2 edge,
-       moved by 0.95 ps (OUTN, INP swept) and 0.30 ps (OUTP, INN swept)
-       while dt swept through zero, against the plan's 0.1 ps. The shared
-       PH2 edge itself moved by 0.21 ps, which leaves dt alone. A first run
-       without the local PH2 copy in the source enable and without the gate
-       capacitor on IBIAS read 0.55 and 0.65 ps from the clock edge. The
-       remaining path is not found yet (listed in ``signoff/pending``).
+     - Unmet. The sweep now goes up and back down, which cancels the drift
+       of the bias legs. On the first landing's circuit (schematic, 2.5 ps)
+       the held half's edge moved by 0.53 ps (OUTN) and 0.34 ps (OUTP),
+       against the plan's 0.1 ps. Scratch copies with one shared net cut at
+       a time read 0.53 and 0.34 ps with separate bias generators and 0.08
+       and 0.11 ps with a pulse generator for each half, the bench's floor
+       (0.10 and 0.08 ps with every net cut). The path is the shared phase
+       lines. The run on the present circuit has not been made.
+   * - THD at every gain code (S7)
+     - ``make codes``
+     - Schematic, typ, 5 ps step, before the 8 fF C2 trim. Range 1 read
+       -51.9, -52.7, -53.3, -60.0, -67.8, -76.6, -74.7 and -71.5 dB at codes
+       000 to 111, and range 2 -55.7, -57.7, -59.4, -63.3, -62.9, -65.6,
+       -74.0 and -72.8 dB. With every branch steered, THD follows the total
+       current rather than which branch is off. Separate pulse generators,
+       40 times the IBIAS decoupling, 20 times the VB decoupling and a 3 ns
+       period each left code 000 or 011 within 4 dB, so they are ruled out.
+   * - Latest edge (S6)
+     - ``make margin``
+     - Unmet. With gain code 000, trim 11111 and the most negative input,
+       the extracted core read +55 ps (range 1) and -69 ps (range 2) at typ.
+       The trim_range runs of the same cycles read -426 and -555 ps at
+       slow_cold after the enable path was resized (the latest S edge on the
+       core bench moved from 1.410 to 1.236 ns after CLK at slow_cold, PH2
+       falling at 1.454 ns). At the codes that the search picks the
+       converter converts every cycle at every corner.
+   * - Crossings
+     - ``make crossings``
+     - The trim met its rows at all five crossings on the schematic
+       (section 2 of the README). The convert benches at the crossings on
+       the extracted core have not been run.
 
 3. Cases from a second reading of the plan
 ==========================================
@@ -258,11 +284,15 @@ extracted figures from runs on the drawn core.
      - The latest output edge came about 220 ps before PH2 fell at typ,
        under the 250 ps of the timing budget, and the range-2 edge missed
        the 500 MS/s period.
-     - trim_range prints the margin from the latest OUTP edge to the fall of
-       PH2 with the trim at 11111, gain code 000 and the most negative
-       input in each range. The enable path of the source is sized for the
-       wiring of the drawn core.
-     - margin_ps of trim_range at every corner (section 2); thd_500_r2.
+     - The margin bench prints the time from the latest OUTP edge to the
+       fall of PH2 with the trim at 11111, gain code 000 and the most
+       negative input in each range. The local PH2 copy, the enable NAND's
+       pull-down and the enable inverter were widened for the wiring of the
+       drawn core, which moved the latest S edge of the core bench 174 ps
+       earlier at slow_cold. The margin is still unmet (listed). A lower
+       sensing threshold or less wiring on the source's drain would give
+       more.
+     - ``make margin`` (section 2); thd_500_r2.
    * - S7
      - high
      - THD followed the gain code, 14 to 20 dB worse whenever a branch was
@@ -280,8 +310,13 @@ extracted figures from runs on the drawn core.
        1.98 read from gains at two codes.
      - convert prints the range ratio at the chosen code. The coarse path
        has 10.5 base units and three binary branches (10.5 to 17.5 units),
-       so slow_cold needs code 110 and fast_hot code 001. The switched C2
-       section is set against the extracted A and Y.
+       so slow_cold needs code 110 and fast_hot code 001 on the schematic.
+       The switched C2 section is 2 units and a 15.5 fF trim, set against
+       the extraction. On the extracted core the ratio still spans 1.94 to
+       2.08 over the corners (fixed-code runs), because the wiring of the
+       source's drain and branch nets lowers the gain by up to 30% at typ
+       and fast_hot and 10% at slow_cold. Removing that wiring from the
+       extracted netlist restored 320 ps/V at typ. Both stay listed.
      - gain_r1, gain_r2 and range_ratio of convert_r1 and convert_r2.
    * - S9
      - high

@@ -72,7 +72,42 @@ Block benches named here were scratch decks, not kept in the project.
        run.
      - The bias legs were still settling to their switching average after a
        3-cycle lead-in.
-     - Every bench but startup waits 12 cycles after the operating point.
+     - Every bench but startup waits 12 cycles after the operating point,
+       and later the legs were made faster (next rows).
+   * - The 4-unit switched C2 section gave a range ratio 8% high at every
+       corner.
+     - The 1.98 read at typ came from gains at two different searched codes,
+       while the ratio at one code was 2.13.
+     - A smaller section with a trim unit, and convert prints the ratio at
+       one code.
+   * - Turning an off branch off at its gate still gave -52.8 dB at code
+       011 (range 1, typ).
+     - The floating branch node was only part of THD's dependence on the
+       code, and the rest follows the total current.
+     - Steering every branch removed the floating part (about 8 dB). The
+       rest is open (``make codes``).
+   * - A quarter-unit base put typ halfway between two codes, at -5.6% and
+       +4.8%.
+     - The base had been sized from slot runs made with another base.
+     - A half-unit base, derived again from runs at one base, checked by
+       the three corner converts.
+   * - The schematic's range ratio fell about 3% from 1.2 to 1.32 V.
+     - Not found. A three times wider range switch moved only the range-1
+       gain. On the extracted core the ratio moved 0.3% over the same
+       supplies.
+     - Open (listed with the range ratio).
+   * - Every bench waited 12 cycles after the operating point, a third of
+       the trim search's run.
+     - The source legs had a time constant of about 22 ns (1 pF on about
+       45 uS).
+     - Each leg is 8 diode units at 45 uA with 0.5 pF, about 4 ns. Two
+       slots at one code agreed within 0.12% after a 3-cycle lead-in, so
+       the benches wait 4 cycles.
+   * - Bias legs four times larger left the untrimmed 3 sigma at 35 ps.
+     - Runs with one mismatch group at a time put the sensing chain first
+       (7.5 ps rms), ahead of the source path (4.1 ps).
+     - The sensing chain is the next to resize. The row is met (-37.2 to
+       32.8 ps on the schematic).
 
 2. Sampling switches
 ====================
@@ -253,6 +288,27 @@ Block benches named here were scratch decks, not kept in the project.
        cluster, so their nets cross 4 lanes instead of 10. The worst
        slow_cold edge moved from 1.60 to 1.405 ns (18 of 18 conversions).
 
+   * - Turning a switched C2 unit into a dummy inside the Y sheet would have
+       left a 25 fF capacitor from Y to VSS and an extra device in LVS.
+     - The Y sheet is drawn as one rectangle over the whole C2 block.
+     - The sheet has a notch under any dummy inside the block, which puts
+       that dummy's bottom plate on VSS.
+   * - Widening the enable gates with more fingers made Metal3 lanes clash
+       (S with ph2l, the sensing node with X).
+     - Wider devices shift every pin to their right.
+     - Each widened device is one taller finger, up to the height of the
+       steering switch, so no pin moves.
+   * - The extracted core's range-1 gain at typ, code 010, read 213 ps/V
+       against 326 on the schematic, and fast_hot read alike.
+     - The wiring of the source's drain and branch nets, with their mutual
+       coupling, is the cause: with it removed from the extracted netlist
+       the gain read 320 ps/V. With every other group of wiring removed and
+       the source's kept, it read 226 ps/V at code 100, against 304 ps/V
+       with the source's removed too.
+     - Open. Spacing the branch lanes and widening the enable path
+       recovered 247 ps/V. Shorter and separated drain and branch routing
+       comes next (listed).
+
 6. Rows still open
 ==================
 
@@ -263,18 +319,15 @@ Block benches named here were scratch decks, not kept in the project.
    * - Failure
      - Cause
      - Fix
-   * - Trim reach of -37.8 and +40.6 ps at fast_hot, and a 5.99 ps step at
-       slow_cold, in the sign-off run.
-     - The trim step still follows the MOS corner about 2.2 to 1, largely
-       through the late trip of the first buffer stage at slow_cold.
-     - Open, first attempt (listed in ``signoff/pending``).
-   * - Untrimmed offset of -41.5 ps at mean minus 3 sigma (30 samples).
-     - Not yet broken down by device. The minimum-size inverters that set the
-       trim hold time are the first suspects.
-     - Open, first attempt (listed in ``signoff/pending``).
-   * - Range-2 THD moved 3.6 dB when the time step was halved at typ.
-     - Edge times carry the 5 ps step's error, and the range-2 ramp is the
-       slower one.
-     - Open: the CI figure is the pessimistic one (listed in
+   * - gain_r1 and gain_r2 at fast_hot on the extracted core: 301.4 and
+       592.5 ps/V at code 000, the least current (fixed-code runs).
+     - The source's drain and branch wiring (previous section).
+     - Open, first attempt on the drawn core (listed in
        ``signoff/pending``).
-
+   * - trim_step at slow_cold on the extracted core: 5.13 ps.
+     - The MSB step sits about 6% above the mean at slow_cold, and the
+       schematic left 2.5% of margin (4.875 ps).
+     - Open, first attempt on the drawn core (listed).
+   * - The range ratio at one code spans 1.94 to 2.08 on the extracted core.
+     - The source wiring lowers the gain differently at each corner.
+     - Open (listed). The C2 trim is set against the present wiring.

@@ -11,6 +11,7 @@ from lazyslope import measure
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import core_post  # noqa: E402
+import waves  # noqa: E402
 
 PERIOD = core_post.PERIOD
 VDD = 1.2
@@ -18,11 +19,7 @@ TIME = np.arange(0, 4 * PERIOD, 2e-12)
 
 
 def pulses(edges):
-    """0 to VDD level with straight 20 ps edges at each (rise, fall) pair."""
-    volts = np.zeros_like(TIME)
-    for rise, fall in edges:
-        volts += VDD * (np.clip((TIME - rise) / 20e-12 + 0.5, 0, 1) - np.clip((TIME - fall) / 20e-12 + 0.5, 0, 1))
-    return volts
+    return waves.pulses(TIME, edges, VDD)
 
 
 # PH2 high from 0.2 to 1.4 ns of every period

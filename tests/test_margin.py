@@ -11,6 +11,7 @@ from lazyslope import measure
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import margin_post  # noqa: E402
+import waves  # noqa: E402
 
 PERIOD = margin_post.PERIOD
 VDD = 1.2
@@ -18,10 +19,7 @@ TIME = np.arange(0, 3 * PERIOD, 2e-12)
 
 
 def pulses(edges):
-    volts = np.zeros_like(TIME)
-    for rise, fall in edges:
-        volts += VDD * (np.clip((TIME - rise) / 20e-12 + 0.5, 0, 1) - np.clip((TIME - fall) / 20e-12 + 0.5, 0, 1))
-    return volts
+    return waves.pulses(TIME, edges, VDD)
 
 
 # PH2 falls 1.40 ns into every period
