@@ -15,20 +15,28 @@ STEP = 10e-12
 
 # Each capacitor is read near the end of its charging phase (its switch open):
 # S1 charges while PH1 is low, S2 while PH2 is low.
-SWITCHES = {f"{half}_{switch}": (f"xbench.xdut.xc{half}.x{switch}", instant)
+SWITCHES = {f"{half}_{switch}": (f"xbench.xdut.xc{half}", f"x{switch}", instant)
             for half in ("p", "n") for switch, instant in (("s1", 0.54), ("s2", 0.02))}
 
 
-def readings(waves, period, instant):
+def plate(netlist, core, switch, name):
+    """A bootstrap plate's node: a drawn core is extracted flat, so x1/n is x1_n there."""
+    joint = "." if "bootswitch" in testbench.defined(netlist) else "_"
+    return f"v({core}.{switch}{joint}{name})"
+
+
+def readings(waves, netlist, period, instant):
     times = [(cycle + instant) * period for cycle in range(CYCLES)]
-    return {name: np.interp(times, waves["time"], waves[f"v({path}.cbt)"] - waves[f"v({path}.cbb)"])
-            for name, (path, when) in SWITCHES.items() if when == instant}
+    return {name: np.interp(times, waves["time"], waves[plate(netlist, core, switch, "cbt")]
+                            - waves[plate(netlist, core, switch, "cbb")])
+            for name, (core, switch, when) in SWITCHES.items() if when == instant}
 
 
 def run(at, name, ramp):
     period = 2.5e-9
     end = (CYCLES + 1) * period
-    saves = [f"v({path}.{plate})" for path, _ in SWITCHES.values() for plate in ("cbt", "cbb")]
+    saves = [plate(at["netlist"], core, switch, side) for core, switch, _ in SWITCHES.values()
+             for side in ("cbt", "cbb")]
     deck = testbench.deck(at["folder"] / f"{name}.sp", at["vdd"], testbench.Stimulus(period), 1,
                           saves=saves, supply_ramp=ramp)
     simulator = Ngspice(deck, at["folder"] / f"{name}.log")
@@ -40,7 +48,7 @@ def run(at, name, ramp):
     simulator.close()
     values = {}
     for instant in (0.54, 0.02):
-        values |= readings(waves, period, instant)
+        values |= readings(waves, at["netlist"], period, instant)
     return values
 
 

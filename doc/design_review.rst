@@ -262,8 +262,15 @@ extracted figures from runs on the drawn core.
        cycles (was 12) and the offset deck reads cycles 4 and 7 (was 8 and
        11; three seeded samples moved by under 0.03 ps). The trim search
        takes one cycle a trial and a 10 ps step (residuals moved by under
-       0.02 ps). The stress check and both configurations run side by side.
-       CI prints its own CPU time.
+       0.02 ps). The convert search chooses its code from three-level slots
+       and prints the gain of the nine-level staircase at that code, and the
+       500 MS/s benches skip the range-ratio slot. trim_range keeps its
+       12-cycle lead-in, since 4 cycles moved high_ps by 0.3 ps. The stress
+       check and both configurations run side by side, and CI prints its own
+       CPU time: 245 CPU minutes and 41 minutes on 8 cores with the
+       drawn core (the first run with the drawn core, before the
+       three-level slots, took 221 CPU minutes). Both are over 200 CPU
+       minutes, so this stays listed.
      - CI's own time and the README's timing table.
    * - S5
      - medium

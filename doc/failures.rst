@@ -244,6 +244,12 @@ Block benches named here were scratch decks, not kept in the project.
        one-way sweep read their drift (0.056 ps a cycle) as coupling.
      - The sweep goes up and back down and averages both visits of a level.
        The copy with every net cut then read 0.10 ps.
+   * - With the drawn core in the benches, bootstrap_settle gave no value at
+       any corner (clean-clone CI run of commit ebced50).
+     - The start-up bench saved the bootstrap plates by their schematic
+       names (``xs1.cbt``), and the flat extraction names them ``xs1_cbt``.
+     - The bench takes the names of the simulated netlist, tested in
+       ``tests/test_decks.py``. It then read 3, 4 and 3 cycles.
 
 5. Layout
 =========

@@ -84,3 +84,13 @@ def test_stress_reads_the_extracted_core(tmp_path):
 def test_stress_reads_the_schematic_core(tmp_path):
     found = {path for path, _, _ in stress.devices(signoff_netlist(tmp_path, False))}
     assert "xbench.xdut.xcp.xs1.xms" in found
+
+
+def test_startup_reads_the_plates_by_their_simulated_names(tmp_path):
+    import startup
+    (tmp_path / "drawn").mkdir()
+    (tmp_path / "schematic").mkdir()
+    drawn = signoff_netlist(tmp_path / "drawn", True)
+    schematic = signoff_netlist(tmp_path / "schematic", False)
+    assert startup.plate(drawn, "xbench.xdut.xcp", "xs1", "cbt") == "v(xbench.xdut.xcp.xs1_cbt)"
+    assert startup.plate(schematic, "xbench.xdut.xcp", "xs1", "cbt") == "v(xbench.xdut.xcp.xs1.cbt)"

@@ -40,18 +40,45 @@ converter simulates its extraction.
 ## 2. Results
 
 The table below gives every row of the specification at each corner on the
-extracted core, from the clean-clone CI run of commit {{COMMIT}}
-(`signoff run signoff/lazyslope.toml`, {{DATE}}, 8 cores). It was printed by
+extracted core, from the clean-clone CI run of commit ebced50
+(`signoff run signoff/lazyslope.toml`, 2026-12-21, 8 cores). It was printed by
 `tools/results_table.py` from that run's `spec/values.csv` and
 `report.json`. Gains are taken after the coarse search, and offsets at gain
 code 100 (untrimmed) or after the trim search.
 
-{{EXTRACTED_TABLE}}
+| Row | Limit | typ | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| function_typ | at least 64 cycles | 64 |  |  | met |
+| function | at least 64 cycles | 64 | 64 | 64 | met |
+| thd_r1 | at most -45 dB | -62.575 | -57.784 | -52.592 | met |
+| thd_r2 | at most -45 dB | -55.464 | -66.714 | -58.95 | met |
+| gain_r1 | at least 304, at most 336 ps/V | 320.941 | 312.684 | 301.367 | pending |
+| gain_r2 | at least 608, at most 672 ps/V | 669.056 | 652.288 | 593.86 | pending |
+| offset_untrimmed | at least -40, at most 40 ps | -29.6 to 37.9 (mean and 3 sigma, 30 samples) |  |  | met |
+| offset_trimmed | at least -4, at most 4 ps | -1.232 to 1.39 (5 samples) | -1.689 to 1.363 (5 samples) | -0.767 to 1.326 (5 samples) | met |
+| trim_low | at most -45 ps | -55.109 | -67.713 | -51.245 | met |
+| trim_high | at least 45 ps | 60.179 | 74.942 | 55.616 | met |
+| trim_step | at most 5 ps | 3.83 | 5.131 | 3.536 | pending |
+| bootstrap_settle | at most 10 cycles | 3 | 4 | 3 | met after the fix below (no value in that run) |
+| power_r1 | at most 2.5 mW | 2.223 |  |  | met |
+| power_r2 | at most 2.5 mW | 2.2424 |  |  | met |
+| model_thd_r1 | at least -3, at most 3 dB |  |  |  | pending |
+| model_thd_r2 | at least -3, at most 3 dB |  |  |  | pending |
+| model_sndr | at least 40 dB |  |  |  | stretch, not met |
+| thd_500_r1 | at most -45 dB | -61.735 |  |  | stretch, met |
+| thd_500_r2 | at most -45 dB | -56.379 |  |  | stretch, met |
 
 The THD record is 64 coherent samples of 193.75 MHz at full scale. Rows
-marked pending are missed and stand in `signoff/pending` with their figures,
-so the run ends SIGNOFF OPEN. The 500 MS/s rows are stretch rows, run at typ
-only.
+marked pending are missed and stand in `signoff/pending` with their figures.
+The 500 MS/s rows are stretch rows, run at typ only.
+
+That run ended SIGNOFF FAIL on one row: the start-up bench read the
+bootstrap plates by their schematic names, which the flat extracted core does
+not have, so bootstrap_settle gave no value. The bench now takes the names
+that the simulated netlist has. Its run on the same commit with that fix
+(`signoff sim signoff/lazyslope.toml startup --corner typ,slow_cold,fast_hot`)
+read 3, 4 and 3 cycles at typ, slow_cold and fast_hot, met. A whole CI run with the fix was not made
+before this was written.
 
 The schematic figures below come from runs made before the core was drawn,
 with the C2 section then in use (3 units and an 8 fF trim) and the enable
@@ -148,18 +175,32 @@ The design-review runs are make targets outside CI, recorded in
 
 ## 5. Bench run time
 
-All of CI took {{CI_WALL}} on 8 cores and {{CI_CPU}} CPU minutes (the
-`time` line that `.ci/run` prints). The table below gives each bench's
+All of CI took 41 minutes on 8 cores and 245 CPU minutes (the `time` line
+that `.ci/run` prints), over the 30 minutes aimed at and over the 200 CPU
+minutes that keep a 2-core machine within 120 minutes (listed). A first run
+of the same design, with four nine-level search slots in each convert bench,
+had taken 221 CPU minutes, and its convert runs about 850 s each against
+about 1100 s here, so the two runs are not comparable to the minute. The table below gives each bench's
 seconds per run from the file times of its run folders in that run
 (`tools/bench_times.py --run`). Every run is one ngspice thread, so these
 seconds stand for its CPU seconds, less the contention of 8 runs at once.
 
-{{TIMING_TABLE}}
+| Bench | Runs | Mean seconds a run, by corner | Seconds in all |
+|---|---|---|---|
+| convert500_r1 | 1 | typ 645 | 645 |
+| convert500_r2 | 1 | typ 636 | 636 |
+| convert_r1 | 3 | fast_hot 1082, slow_cold 1113, typ 1116 | 3311 |
+| convert_r2 | 3 | fast_hot 1070, slow_cold 1100, typ 1077 | 3247 |
+| offset | 30 | typ 54 | 1633 |
+| startup | 3 | fast_hot 130, slow_cold 126, typ 129 | 385 |
+| trim_range | 3 | fast_hot 289, slow_cold 264, typ 286 | 839 |
+| trim_search | 15 | fast_hot 268, slow_cold 237, typ 262 | 3833 |
+| all | | | 14528 |
 
 ## 6. Open items
 
 Every row missed on the extracted core is listed with its figure in
-`signoff/pending`, which CI prints. The main one is the gain at typ and
+`signoff/pending`, which CI prints, and so is the CPU time of CI. The main one is the gain at typ and
 fast_hot: the wiring of the source's drain and branch nets lowers the gain
 by up to 30% at typ and fast_hot and by 10% at slow_cold, which the coarse
 path cannot span at fast_hot. Removing that wiring from the extracted netlist
