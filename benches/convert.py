@@ -49,10 +49,10 @@ def main():
     volts = session.volts
 
     code, _ = search.run_gain_search(session, slots, target)
-    gain = staircase_gain(session, chosen)
+    gain = session.staircase_gain(chosen)
     if arguments.ratio:
         session.set_range(other)
-        other_gain = staircase_gain(session, staircases[-1])
+        other_gain = session.staircase_gain(staircases[-1])
         session.set_range(arguments.range)
         ratio = other_gain / gain if other == 2 else gain / other_gain
 
@@ -70,10 +70,6 @@ def main():
     print(f"thd_db = {measure.thd_db(delays, SIGNAL_BIN):.3f}")
     print(f"dt_span_ps = {np.ptp(delays) * 1e12:.3f}")
     print(f"power_mw = {measure.power_mw(time[inside], waves['i(vdd)'][inside], volts):.4f}")
-
-
-def staircase_gain(session, levels):
-    return measure.gain([volts for _, volts in levels], session.delays([cycle for cycle, _ in levels]))
 
 
 if __name__ == "__main__":

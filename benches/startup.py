@@ -19,24 +19,29 @@ SWITCHES = {f"{half}_{switch}": (f"xbench.xdut.xc{half}", f"x{switch}", instant)
             for half in ("p", "n") for switch, instant in (("s1", 0.54), ("s2", 0.02))}
 
 
-def plate(netlist, core, switch, name):
-    """A bootstrap plate's node: a drawn core is extracted flat, so x1/n is x1_n there."""
-    joint = "." if "bootswitch" in testbench.defined(netlist) else "_"
-    return f"v({core}.{switch}{joint}{name})"
+def joint(netlist):
+    """Separator inside the core: a drawn core is extracted flat, so x1/n is x1_n there."""
+    return "." if "bootswitch" in testbench.defined(netlist) else "_"
 
 
-def readings(waves, netlist, period, instant):
+def plate(separator, core, switch, name):
+    """A bootstrap plate's node as the simulated netlist names it."""
+    return f"v({core}.{switch}{separator}{name})"
+
+
+def readings(waves, saved, period, instant):
     times = [(cycle + instant) * period for cycle in range(CYCLES)]
-    return {name: np.interp(times, waves["time"], waves[plate(netlist, core, switch, "cbt")]
-                            - waves[plate(netlist, core, switch, "cbb")])
-            for name, (core, switch, when) in SWITCHES.items() if when == instant}
+    return {name: np.interp(times, waves["time"], waves[saved[name, "cbt"]] - waves[saved[name, "cbb"]])
+            for name, (_, _, when) in SWITCHES.items() if when == instant}
 
 
 def run(at, name, ramp):
     period = 2.5e-9
     end = (CYCLES + 1) * period
-    saves = [plate(at["netlist"], core, switch, side) for core, switch, _ in SWITCHES.values()
-             for side in ("cbt", "cbb")]
+    separator = joint(at["netlist"])
+    saved = {(switch_name, side): plate(separator, core, switch, side)
+             for switch_name, (core, switch, _) in SWITCHES.items() for side in ("cbt", "cbb")}
+    saves = list(saved.values())
     deck = testbench.deck(at["folder"] / f"{name}.sp", at["vdd"], testbench.Stimulus(period), 1,
                           saves=saves, supply_ramp=ramp)
     simulator = Ngspice(deck, at["folder"] / f"{name}.log")
@@ -48,7 +53,7 @@ def run(at, name, ramp):
     simulator.close()
     values = {}
     for instant in (0.54, 0.02):
-        values |= readings(waves, at["netlist"], period, instant)
+        values |= readings(waves, saved, period, instant)
     return values
 
 

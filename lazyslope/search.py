@@ -72,6 +72,10 @@ class Session:
     def set_range(self, range_number):
         self.simulator.alter("vrange", testbench.RANGES[range_number]["pin"] * self.volts)
 
+    def staircase_gain(self, levels):
+        """Gain over (cycle, differential volts) levels run in this session."""
+        return measure.gain([volts for _, volts in levels], self.delays([cycle for cycle, _ in levels]))
+
     def delays(self, cycles):
         """Run through the given cycles and return dt of each."""
         self.simulator.run_until((cycles[-1] + 0.8) * self.period, self.step, self.end)
@@ -99,7 +103,7 @@ def run_gain_search(session, slots, target):
     def trial(code):
         levels = slots[len(used)]
         session.set_code("vgain", code, GAIN_BITS)
-        gain = measure.gain([volts for _, volts in levels], session.delays([cycle for cycle, _ in levels]))
+        gain = session.staircase_gain(levels)
         used.append(code)
         print(f"gain code {code}: {gain * 1e12:.2f} ps/V", file=sys.stderr)
         return gain

@@ -92,5 +92,5 @@ def test_startup_reads_the_plates_by_their_simulated_names(tmp_path):
     (tmp_path / "schematic").mkdir()
     drawn = signoff_netlist(tmp_path / "drawn", True)
     schematic = signoff_netlist(tmp_path / "schematic", False)
-    assert startup.plate(drawn, "xbench.xdut.xcp", "xs1", "cbt") == "v(xbench.xdut.xcp.xs1_cbt)"
-    assert startup.plate(schematic, "xbench.xdut.xcp", "xs1", "cbt") == "v(xbench.xdut.xcp.xs1.cbt)"
+    assert startup.plate(startup.joint(drawn), "xbench.xdut.xcp", "xs1", "cbt") == "v(xbench.xdut.xcp.xs1_cbt)"
+    assert startup.plate(startup.joint(schematic), "xbench.xdut.xcp", "xs1", "cbt") == "v(xbench.xdut.xcp.xs1.cbt)"
