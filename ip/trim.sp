@@ -17,10 +17,11 @@
 *          IBIAS is fixed, so I has no temperature term of its own.
 *
 * The sign-off corners pair the wcs MIM with 1.08 V, the crossings pair
-* it with 1.32 V, and ss sits at both slow corners. The largest step (the
-* MSB at slow_cold, 4.9 ps, 6% above the mean there) and the smallest mean
-* step (fast and hot at 1.08 V, 3.06 ps) differ by 1.59, inside the 1.67
-* that a 3.0 to 5.0 ps window allows.
+* it with 1.32 V, and ss sits at both slow corners. The largest step is
+* the MSB's at slow_cold, 4.8 ps and 4% above the mean there, and the
+* smallest reach is below the untrimmed code fast and hot at 1.08 V,
+* 15 steps of 3.09 ps. They differ by 1.56, inside the 1.67 that a
+* 3.0 to 5.0 ps window allows.
 
 * starved current, steered
 * The current runs in every phase. Between conversions it goes to VSS, so
@@ -36,7 +37,11 @@ XMP5     Ab   A    VDD  VDD  sg13_lv_pmos  w=2u     l=0.13u  ng=1
 XMD      VDD  VT   VDD  VDD  sg13_lv_pmos  w=20u    l=10u    ng=2   $ about 2 pF, holds VT as mid moves at the edge
 
 * trim node reset
-XMN1     Y    A    VSS  VSS  sg13_lv_nmos  w=3u     l=0.13u  ng=1   $ clears 65 fF well before the code may change
+* Y must be low before a new code opens a unit. A unit opened with Y still
+* high has its plate pushed below ground at the reset and then loads Y
+* more than an unused one, which put the MSB step 12% over the mean at
+* slow_cold with a 3 um reset (Y at 0.36 V when the code changed).
+XMN1     Y    A    VSS  VSS  sg13_lv_nmos  w=8u     l=0.13u  ng=2   $ Y under 0.12 V within 90 ps of the S edge at slow_cold
 
 * capacitor bank
 * Each unit is two minimum MIMs in series, which halves the current that
