@@ -39,9 +39,9 @@ XMD      VDD  VT   VDD  VDD  sg13_lv_pmos  w=20u    l=10u    ng=2   $ about 2 pF
 * trim node reset
 * Y must be low before a new code opens a unit. A unit opened with Y still
 * high has its plate pushed below ground at the reset and then loads Y
-* more than an unused one, which put the MSB step 12% over the mean at
+* more than an unused one, which put the MSB step 11% over the mean at
 * slow_cold with a 3 um reset (Y at 0.36 V when the code changed).
-XMN1     Y    A    VSS  VSS  sg13_lv_nmos  w=8u     l=0.13u  ng=2   $ Y under 0.12 V within 90 ps of the S edge at slow_cold
+XMN1     Y    A    VSS  VSS  sg13_lv_nmos  w=8u     l=0.13u  ng=2   $ Y under 0.2 V 90 ps after S rises at slow_cold
 
 * capacitor bank
 * Each unit is two minimum MIMs in series, which halves the current that
