@@ -48,7 +48,11 @@ def main():
     session = search.Session("convert", stimulus, arguments.range, end, arguments.step)
     volts = session.volts
 
-    code, _ = search.run_gain_search(session, slots, target)
+    # The lead-in and the search slots only choose the code, so they run at
+    # whatever step the truncation error allows. The gain slot and all that
+    # follows keep the record step, and at typ the printed figures moved by
+    # under 0.002 ps/V and 0.002 dB.
+    code, _ = search.run_gain_search(session, slots, target, bounded=False)
     gain = session.staircase_gain(chosen)
     if arguments.ratio:
         session.set_range(other)

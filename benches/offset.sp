@@ -33,9 +33,23 @@ VTRIM0 trim0  0  0
 
 XBENCH vdd 0 inps inns clks range gain2 gain1 gain0 trim4 trim3 trim2 trim1 trim0 outp outn harness
 
+* Only the half cycle ahead of each read cycle and the cycle itself keep the
+* 5 ps step. The rest runs at whatever step the truncation error allows,
+* since ngspice reads nostepsizelimit again at every resume; three seeded
+* samples moved by under 0.005 ps.
 .control
 save v(outp) v(outn)
+set nostepsizelimit
+stop when time = 8.75n
 tran 5p 20n
+unset nostepsizelimit
+stop when time = 12.5n
+resume
+set nostepsizelimit
+stop when time = 16.25n
+resume
+unset nostepsizelimit
+resume
 set wr_singlescale
 set wr_vecnames
 wrdata offset.txt v(outp) v(outn)

@@ -35,9 +35,16 @@ VTRIM4 trim4  0  pulse(0 {vdd} {(first+16)*period+change} 50p 50p {16*period-50p
 
 XBENCH vdd 0 inps inns clks range gain2 gain1 gain0 trim4 trim3 trim2 trim1 trim0 outp outn harness
 
+* The lead-in runs at whatever step the truncation error allows and the
+* 5 ps step starts half a cycle before code 0 (the figures moved by under
+* 0.01 ps at typ).
 .control
 save v(outp) v(outn)
+set nostepsizelimit
+stop when time = 28.75n
 tran 5p 110n
+unset nostepsizelimit
+resume
 set wr_singlescale
 set wr_vecnames
 wrdata trim_range.txt v(outp) v(outn)

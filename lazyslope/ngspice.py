@@ -46,8 +46,15 @@ class Ngspice:
             raise SimulationError(f"ngspice: {found.group(0).strip()} during '{text}'")
         return output
 
-    def run_until(self, stop, step, end):
-        """Advance the transient (step, end) to the time stop and pause there."""
+    def run_until(self, stop, step, end, bounded=True):
+        """Advance the transient (step, end) to the time stop and pause there.
+
+        Unbounded, the stretch takes whatever step the truncation error
+        allows. ngspice reads nostepsizelimit again at every resume, which
+        lets one transient switch its largest step between tstep and
+        (tstop - tstart) / 50.
+        """
+        self.command("unset nostepsizelimit" if bounded else "set nostepsizelimit")
         self.command(f"stop when time = {stop:.6e}")
         self.command(f"tran {step:.4e} {end:.6e}" if not self.started else "resume")
         self.started = True

@@ -72,13 +72,14 @@ class Session:
     def set_range(self, range_number):
         self.simulator.alter("vrange", testbench.RANGES[range_number]["pin"] * self.volts)
 
-    def staircase_gain(self, levels):
+    def staircase_gain(self, levels, bounded=True):
         """Gain over (cycle, differential volts) levels run in this session."""
-        return measure.gain([volts for _, volts in levels], self.delays([cycle for cycle, _ in levels]))
+        return measure.gain([volts for _, volts in levels], self.delays([cycle for cycle, _ in levels], bounded))
 
-    def delays(self, cycles):
-        """Run through the given cycles and return dt of each."""
-        self.simulator.run_until((cycles[-1] + 0.8) * self.period, self.step, self.end)
+    def delays(self, cycles, bounded=True):
+        """Run through the given cycles and return dt of each. Unbounded,
+        the run takes whatever step the truncation error allows."""
+        self.simulator.run_until((cycles[-1] + 0.8) * self.period, self.step, self.end, bounded)
         waves = self.simulator.waves(self.folder / "trial.txt", ["v(outp)", "v(outn)"])
         return measure.time_differences(waves["time"], waves["v(outp)"], waves["v(outn)"], self.volts / 2,
                                         [cycle * self.period for cycle in cycles], self.period)
@@ -96,14 +97,14 @@ def staircase(span, first_cycle, levels):
     return [(first_cycle + 1 + index, value) for index, value in enumerate(volts)]
 
 
-def run_gain_search(session, slots, target):
+def run_gain_search(session, slots, target, bounded=True):
     """Coarse gain search, one staircase slot a trial. Unused slots repeat the chosen code."""
     used = []
 
     def trial(code):
         levels = slots[len(used)]
         session.set_code("vgain", code, GAIN_BITS)
-        gain = session.staircase_gain(levels)
+        gain = session.staircase_gain(levels, bounded)
         used.append(code)
         print(f"gain code {code}: {gain * 1e12:.2f} ps/V", file=sys.stderr)
         return gain
