@@ -53,5 +53,6 @@ resume
 set wr_singlescale
 set wr_vecnames
 wrdata offset.txt v(outp) v(outn)
+rusage all
 .endc
 .end

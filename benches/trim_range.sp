@@ -48,5 +48,6 @@ resume
 set wr_singlescale
 set wr_vecnames
 wrdata trim_range.txt v(outp) v(outn)
+rusage all
 .endc
 .end

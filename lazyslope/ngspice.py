@@ -72,6 +72,11 @@ class Ngspice:
             raise SimulationError(str(error)) from None
 
     def close(self):
+        # timepoints, iterations and CPU of the run, into the log
+        try:
+            self.command("rusage all")
+        except (SimulationError, OSError):
+            pass
         try:
             self.process.stdin.write("quit\n")
             self.process.stdin.flush()

@@ -6,9 +6,12 @@
 the CPU seconds that each one's process tree used (two mismatch samples
 for benches whose rows have samples). With --run FOLDER it reads a finished
 signoff run instead: the seconds from each run folder's first file to its
-last, which on one ngspice thread a run stand for its CPU seconds."""
+last, which on one ngspice thread a run stand for its CPU seconds, and the
+Newton iterations that ngspice logged, which do not follow the machine's
+load."""
 import argparse
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -17,15 +20,22 @@ from pathlib import Path
 CONFIG = Path("signoff/lazyslope.toml")
 
 
+def iterations(run):
+    """Newton iterations of a run folder's ngspice runs, from the rusage lines of their logs."""
+    counts = [int(found.group(1)) for log in run.glob("*.log")
+              for found in re.finditer(r"^Total iterations = (\d+)", log.read_text(errors="replace"), re.M)]
+    return sum(counts) if counts else None
+
+
 def spans(folder):
-    """{bench: {corner: [seconds of each run]}} from the run folders of a signoff run."""
+    """{bench: {corner: [(seconds, iterations) of each run]}} from the run folders of a signoff run."""
     found = {}
     for run in sorted(Path(folder).glob("spec/*/*")):
         times = [path.stat().st_mtime for path in run.iterdir() if path.is_file()]
         if len(times) < 2:
             continue
         corner = run.name.split("_sample_")[0]
-        found.setdefault(run.parent.name, {}).setdefault(corner, []).append(max(times) - min(times))
+        found.setdefault(run.parent.name, {}).setdefault(corner, []).append((max(times) - min(times), iterations(run)))
     return found
 
 
@@ -34,16 +44,19 @@ def print_spans(folder):
     if not found:
         print(f"no run folders under {folder}/spec", file=sys.stderr)
         return 1
-    print("| Bench | Runs | Mean seconds a run, by corner | Seconds in all |")
-    print("|---|---|---|---|")
+    print("| Bench | Runs | Mean seconds a run, by corner | Seconds in all | Newton iterations in all |")
+    print("|---|---|---|---|---|")
     total = 0
     for bench, corners in sorted(found.items()):
-        runs = sum(len(seconds) for seconds in corners.values())
-        seconds = sum(sum(values) for values in corners.values())
+        runs = [run for values in corners.values() for run in values]
+        seconds = sum(spent for spent, _ in runs)
+        counted = [count for _, count in runs if count is not None]
         total += seconds
-        means = ", ".join(f"{corner} {sum(values) / len(values):.0f}" for corner, values in sorted(corners.items()))
-        print(f"| {bench} | {runs} | {means} | {seconds:.0f} |")
-    print(f"| all | | | {total:.0f} |")
+        means = ", ".join(f"{corner} {sum(spent for spent, _ in values) / len(values):.0f}"
+                          for corner, values in sorted(corners.items()))
+        count = f"{sum(counted)}" if len(counted) == len(runs) else ""
+        print(f"| {bench} | {len(runs)} | {means} | {seconds:.0f} | {count} |")
+    print(f"| all | | | {total:.0f} | |")
     return 0
 
 
