@@ -156,8 +156,10 @@ made it, and says whether the core was the schematic or the extraction.
        The trim_range runs of the same cycles read -426 and -555 ps at
        slow_cold after the enable path was resized (the latest S edge on the
        core bench moved from 1.410 to 1.236 ns after CLK at slow_cold, PH2
-       falling at 1.454 ns). At the codes that the search picks the
-       converter converts every cycle at every corner.
+       falling at 1.454 ns). The 8 um trim node reset made it -100.0 ps at
+       typ in range 2 and -581.6 ps at slow_cold (runs trim2/margin_*). At
+       the codes that the search picks the converter converts every cycle
+       at every corner.
    * - Crossings
      - ``make crossings``
      - The trim met its rows at all five crossings on the schematic
@@ -229,6 +231,9 @@ extracted figures from runs on the drawn core.
        two minimum MIMs in series at 180 uA, and the buffer's first stage
        trips a little above VDD/2 (``ip/trim.sp``, ``ip/outbuf.sp``). The
        step equation and the spread of each term stand beside the devices.
+       On the extracted core the trim node reset is 8 um, so Y is low
+       before a code changes, which brought the slow_cold step from 5.13 to
+       4.82 ps (run trim2/fin_sc).
      - trim_low, trim_high and trim_step at the three corners and the five
        crossings (schematic, section 2).
    * - S2
@@ -270,7 +275,11 @@ extracted figures from runs on the drawn core.
        CPU time: 245 CPU minutes and 41 minutes on 8 cores with the
        drawn core (the first run with the drawn core, before the
        three-level slots, took 221 CPU minutes). Both are over 200 CPU
-       minutes, so this stays listed.
+       minutes, so this stays listed. The convert search slots, the
+       lead-ins of trim_range and the offset deck outside its read cycles
+       now run at the step that truncation allows, with every printed
+       figure moved by under 0.03 ps, 0.002 ps/V and 0.002 dB at the three
+       corners (comparison runs citime/base, new4, new5 and corners).
      - CI's own time and the README's timing table.
    * - S5
      - medium
@@ -323,7 +332,13 @@ extracted figures from runs on the drawn core.
        2.08 over the corners (fixed-code runs), because the wiring of the
        source's drain and branch nets lowers the gain by up to 30% at typ
        and fast_hot and 10% at slow_cold. Removing that wiring from the
-       extracted netlist restored 320 ps/V at typ. Both stay listed.
+       extracted netlist restored 320 ps/V at typ. Probe runs put the loss
+       on the drain's charge behind the ramp switch, whose resistance rises
+       as X nears the crossing. A common-gate ramp PMOS met both gain rows
+       at every corner but took the units out of saturation (R10) and the
+       untrimmed offset to 46.6 ps, and a 6.25% lower leg current left typ
+       between two codes. After these three attempts (``doc/failures.rst``)
+       both stay listed.
      - gain_r1, gain_r2 and range_ratio of convert_r1 and convert_r2.
    * - S9
      - high

@@ -108,6 +108,30 @@ Block benches named here were scratch decks, not kept in the project.
        (7.5 ps rms), ahead of the source path (4.1 ps).
      - The sensing chain is the next to resize. The row is met (-37.2 to
        32.8 ps on the schematic).
+   * - Second attempt at the extracted gain. A common-gate PMOS alone in
+       the ramp path, with the coarse path re-centred (8 1/3 base units of
+       0.88 um), met gain_r1 and gain_r2 at the three corners (324.3 and
+       646.9 ps/V at typ, 327.6 and 649.7 at slow_cold, 320.6 and 647.2 at
+       fast_hot, runs gain/conv2_*), but offset_untrimmed read -40.0 to
+       46.6 ps at typ (run pre/offset).
+     - The PMOS holds the source's drain at its own Vsg, 0.79 to 0.82 V at
+       slow_cold, so the units see 0.26 to 0.29 V and leave saturation
+       (design review R10). Their current then follows the PMOS's
+       threshold mismatch. Probe runs put the loss of the original path on
+       the drain's charge behind the transmission gate, whose resistance
+       rises as X nears the crossing, so X's slope falls during the ramp.
+     - Not kept. Keeping the cascode needs units with less overdrive, which
+       changes the source row and its matching.
+   * - Third attempt. The source's bias leg diode 1/15 wider (6.25% less
+       current in every unit) gave 344.4 ps/V at code 000 and 295.2 ps/V at
+       code 001 at typ in range 1, both outside the window (run
+       pre/conv).
+     - On the extracted core the gain falls by 14 to 16% from code 000 to
+       001 at typ, more than the 10% window, because the drain's charge
+       loss grows with the current. Range 2 at typ sits at 669.1 ps/V, 0.4%
+       under its limit at code 000, so no shift of the current serves both
+       typ and fast_hot.
+     - Not kept. The gain rows stay listed after three attempts.
 
 2. Sampling switches
 ====================
@@ -201,6 +225,22 @@ Block benches named here were scratch decks, not kept in the project.
        unit needs about 250 uA for a 4 ps step.
      - Each unit is two minimum MIMs in series, run at 180 uA (2.05 mW in
        the same scratch run).
+   * - On the extracted core the largest trim step at slow_cold read
+       5.13 ps, the MSB step 11% above the mean of 4.60 ps (clean-clone run
+       of commit ebced50).
+     - trim_range changes the code about 90 ps after S rises, and the 3 um
+       trim node reset had only brought Y down to 0.36 V by then. The units
+       that open at 01111 to 10000 had never been switched, so their plates
+       were pushed below ground at the next reset and loaded Y more.
+     - The reset is 8 um in two fingers, which holds Y near 0.1 V at the
+       code change. The step read 4.82 ps at slow_cold (run trim2/fin_sc),
+       and the output edges moved 19 to 27 ps later.
+   * - A plate reset in every trim unit removed the MSB excess but cut every
+       step by 18%, and the reach at fast_hot_low fell to -37.6 and 41.2 ps
+       (scratch runs trim2/v2_sc and v2_fhl).
+     - Each reset switch adds its junction to its unit.
+     - Not kept. A 12 um reset (4.81 ps) was no better than 8 um, and a
+       buffer first stage at half size gave 5.03 ps.
 
 4. Testbenches
 ==============
@@ -250,6 +290,27 @@ Block benches named here were scratch decks, not kept in the project.
        names (``xs1.cbt``), and the flat extraction names them ``xs1_cbt``.
      - The bench takes the names of the simulated netlist, tested in
        ``tests/test_decks.py``. It then read 3, 4 and 3 cycles.
+   * - Running the convert search slots at a free step and the record in a
+       second transient moved gain by 0.135% and THD by 0.56 dB at typ
+       (scratch run citime/new1).
+     - A slow drift over the record depends on the lead-in's history and
+       leaks into the harmonic bins.
+     - Not kept. The search slots run at a free step inside the one
+       transient (``nostepsizelimit`` between trials), which moved the
+       printed figures by under 0.002 ps/V and 0.002 dB.
+   * - Staircases at 10 ps moved the gain by 0.7%, and at 5 ps with reltol
+       1e-3 by 0.32%. A record stepped freely outside part of each cycle
+       read -48.5 dB against -62.6 dB (scratch runs citime/t1 and win1).
+     - Output edges need the record step wherever they can fall.
+     - Not kept. The gain slot, the range-ratio slot and the record keep
+       2.5 ps.
+   * - The trim search at reltol 1e-3, or split into two transients, moved
+       the residuals by 0.2 to 0.3 ps, and the offset deck at a 10 ps step
+       by up to 0.22 ps (scratch runs citime/new1, new3, var).
+     - Truncation already sets the trim search's step (6.6 ps on average),
+       so only the tolerances are left to loosen.
+     - Not kept. The offset deck and trim_range keep their step over the
+       read cycles only.
 
 5. Layout
 =========
@@ -312,8 +373,7 @@ Block benches named here were scratch decks, not kept in the project.
        the source's kept, it read 226 ps/V at code 100, against 304 ps/V
        with the source's removed too.
      - Open. Spacing the branch lanes and widening the enable path
-       recovered 247 ps/V. Shorter and separated drain and branch routing
-       comes next (listed).
+       recovered 247 ps/V (first attempt). The next two are in section 1.
 
 6. Rows still open
 ==================
@@ -326,14 +386,12 @@ Block benches named here were scratch decks, not kept in the project.
      - Cause
      - Fix
    * - gain_r1 and gain_r2 at fast_hot on the extracted core: 301.4 and
-       592.5 ps/V at code 000, the least current (fixed-code runs).
-     - The source's drain and branch wiring (previous section).
-     - Open, first attempt on the drawn core (listed in
-       ``signoff/pending``).
-   * - trim_step at slow_cold on the extracted core: 5.13 ps.
-     - The MSB step sits about 6% above the mean at slow_cold, and the
-       schematic left 2.5% of margin (4.875 ps).
-     - Open, first attempt on the drawn core (listed).
+       593.9 ps/V at code 000, the least current.
+     - The charge of the source's drain wiring behind the ramp switch
+       (sections 1 and 5).
+     - Open after three attempts: spaced branch lanes and a wider enable
+       path (section 5), a common-gate ramp PMOS and a lower leg current
+       (section 1). Listed in ``signoff/pending``.
    * - The range ratio at one code spans 1.94 to 2.08 on the extracted core.
      - The source wiring lowers the gain differently at each corner.
      - Open (listed). The C2 trim is set against the present wiring.
