@@ -162,9 +162,12 @@ made it, and says whether the core was the schematic or the extraction.
        at every corner.
    * - Crossings
      - ``make crossings``
-     - The trim met its rows at all five crossings on the schematic
-       (section 2 of the README). The convert benches at the crossings on
-       the extracted core have not been run.
+     - On the extracted core (runs crossings and trim2/cross) every
+       crossing converted all 64 cycles and met THD (-48.3 dB at worst,
+       fast_cold_low), start-up and the trim rows. The three 1.08 V
+       crossings with bcs passives read 262.2 to 271.4 ps/V in range 1 and
+       541.2 to 575.7 ps/V in range 2 at code 000, under the gain window
+       with no code left (listed). The README's section 2.1 has the table.
 
 3. Cases from a second reading of the plan
 ==========================================
@@ -274,12 +277,14 @@ extracted figures from runs on the drawn core.
        check and both configurations run side by side, and CI prints its own
        CPU time: 245 CPU minutes and 41 minutes on 8 cores with the
        drawn core (the first run with the drawn core, before the
-       three-level slots, took 221 CPU minutes). Both are over 200 CPU
-       minutes, so this stays listed. The convert search slots, the
-       lead-ins of trim_range and the offset deck outside its read cycles
-       now run at the step that truncation allows, with every printed
-       figure moved by under 0.03 ps, 0.002 ps/V and 0.002 dB at the three
-       corners (comparison runs citime/base, new4, new5 and corners).
+       three-level slots, took 221 CPU minutes). The convert search
+       slots, the lead-in of trim_range and the offset deck outside its
+       read cycles now run at the step that truncation allows, with every
+       printed figure moved by under 0.03 ps, 0.002 ps/V and 0.002 dB at
+       the three corners (comparison runs citime/base, new4, new5 and
+       corners), and the long benches start first. The clean-clone CI run
+       of commit 37f9fbf took 193 CPU minutes and 32.7 minutes on 8 cores,
+       which leaves about 7 CPU minutes for the model bench.
      - CI's own time and the README's timing table.
    * - S5
      - medium

@@ -40,7 +40,7 @@ converter simulates its extraction.
 ## 2. Results
 
 The table below gives every row of the specification at each corner on the
-extracted core, from the clean-clone CI run of commit ebced50
+extracted core, from the clean-clone CI run of commit 37f9fbf
 (`signoff run signoff/lazyslope.toml`, 2026-12-21, 8 cores). It was printed by
 `tools/results_table.py` from that run's `spec/values.csv` and
 `report.json`. Gains are taken after the coarse search, and offsets at gain
@@ -50,35 +50,30 @@ code 100 (untrimmed) or after the trim search.
 |---|---|---|---|---|---|
 | function_typ | at least 64 cycles | 64 |  |  | met |
 | function | at least 64 cycles | 64 | 64 | 64 | met |
-| thd_r1 | at most -45 dB | -62.575 | -57.784 | -52.592 | met |
-| thd_r2 | at most -45 dB | -55.464 | -66.714 | -58.95 | met |
-| gain_r1 | at least 304, at most 336 ps/V | 320.941 | 312.684 | 301.367 | pending |
-| gain_r2 | at least 608, at most 672 ps/V | 669.056 | 652.288 | 593.86 | pending |
-| offset_untrimmed | at least -40, at most 40 ps | -29.6 to 37.9 (mean and 3 sigma, 30 samples) |  |  | met |
-| offset_trimmed | at least -4, at most 4 ps | -1.232 to 1.39 (5 samples) | -1.689 to 1.363 (5 samples) | -0.767 to 1.326 (5 samples) | met |
-| trim_low | at most -45 ps | -55.109 | -67.713 | -51.245 | met |
-| trim_high | at least 45 ps | 60.179 | 74.942 | 55.616 | met |
-| trim_step | at most 5 ps | 3.83 | 5.131 | 3.536 | pending |
-| bootstrap_settle | at most 10 cycles | 3 | 4 | 3 | met after the fix below (no value in that run) |
-| power_r1 | at most 2.5 mW | 2.223 |  |  | met |
-| power_r2 | at most 2.5 mW | 2.2424 |  |  | met |
+| thd_r1 | at most -45 dB | -62.203 | -58.871 | -52.577 | met |
+| thd_r2 | at most -45 dB | -55.389 | -65.379 | -59.241 | met |
+| gain_r1 | at least 304, at most 336 ps/V | 321.153 | 312.665 | 301.49 | pending |
+| gain_r2 | at least 608, at most 672 ps/V | 669.28 | 652.203 | 593.905 | pending |
+| offset_untrimmed | at least -40, at most 40 ps | -30.1 to 38.3 (mean and 3 sigma, 30 samples) |  |  | met |
+| offset_trimmed | at least -4, at most 4 ps | -1.553 to 1.253 (5 samples) | -2.003 to 1.379 (5 samples) | -1.619 to 1.232 (5 samples) | met |
+| trim_low | at most -45 ps | -55.586 | -68.397 | -51.858 | met |
+| trim_high | at least 45 ps | 60.576 | 75.014 | 56.099 | met |
+| trim_step | at most 5 ps | 3.872 | 4.822 | 3.589 | met |
+| bootstrap_settle | at most 10 cycles | 3 | 4 | 3 | met |
+| power_r1 | at most 2.5 mW | 2.2349 |  |  | met |
+| power_r2 | at most 2.5 mW | 2.254 |  |  | met |
 | model_thd_r1 | at least -3, at most 3 dB |  |  |  | pending |
 | model_thd_r2 | at least -3, at most 3 dB |  |  |  | pending |
 | model_sndr | at least 40 dB |  |  |  | stretch, not met |
-| thd_500_r1 | at most -45 dB | -61.735 |  |  | stretch, met |
-| thd_500_r2 | at most -45 dB | -56.379 |  |  | stretch, met |
+| thd_500_r1 | at most -45 dB | -51.826 |  |  | stretch, met |
+| thd_500_r2 | at most -45 dB | -55.884 |  |  | stretch, met |
 
 The THD record is 64 coherent samples of 193.75 MHz at full scale. Rows
 marked pending are missed and stand in `signoff/pending` with their figures.
-The 500 MS/s rows are stretch rows, run at typ only.
-
-That run ended SIGNOFF FAIL on one row: the start-up bench read the
-bootstrap plates by their schematic names, which the flat extracted core does
-not have, so bootstrap_settle gave no value. The bench now takes the names
-that the simulated netlist has. Its run on the same commit with that fix
-(`signoff sim signoff/lazyslope.toml startup --corner typ,slow_cold,fast_hot`)
-read 3, 4 and 3 cycles at typ, slow_cold and fast_hot, met. A whole CI run with the fix was not made
-before this was written.
+The 500 MS/s rows are stretch rows, run at typ only. thd_500_r1 read
+-61.7 dB in the run of commit ebced50 and -51.8 dB here, after the trim
+node reset was widened and the search slots were given free steps; the
+cause of the move has not been isolated.
 
 The schematic figures below come from runs made before the core was drawn,
 with the C2 section then in use (3 units and an 8 fF trim) and the enable
@@ -110,25 +105,28 @@ CI run.
 | Verdict | SIGNOFF PASS |
 
 The stress check in the same run read 1.481 V at most over every MOS at
-fast_hot on the extracted core, under the 1.6 V limit.
+fast_hot on the extracted core (418 devices), under the 1.6 V limit.
 
 ### 2.1 Crossings
 
-The trim was run at the crossing corners of `runs/crossings.toml` on the
-schematic (run trim/r4_all). Every crossing met the trim rows, with the
-thinnest margins at fast_hot_low (reach -45.9 ps) and slow_cold (largest
-step 4.88 ps). The range ratio at one code on the extracted core read 2.058
-(typ_wcs_high) and 2.039 (typ_bcs_low) in fixed-code runs (closure runs).
-`make crossings` with the convert benches on the extracted core has not been
-run yet (listed).
+The crossing corners of `runs/crossings.toml` pair the supply with the
+other passive corner. Every bench below ran on the extracted core. The trim
+figures come from the runs trim2/cross and the convert and start-up figures
+from `make crossings` (run crossings), both on the design of this release.
+Every crossing converted all 64 cycles and met THD, start-up and the trim
+rows. The three 1.08 V crossings with bcs passives read gains under the
+window at code 000, the lowest current, so the coarse path has no reach
+there (listed with the gain rows). convert_r1 at typ_bcs_low printed a
+range ratio of 0.99 while convert_r2 read 2.04 at the same code, which is
+not explained yet (listed).
 
-| Crossing | low_ps | high_ps | step_max_ps |
-|---|---|---|---|
-| slow_hot | -62.1 | 68.5 | 4.62 |
-| fast_hot_low | -45.9 | 50.2 | 3.22 |
-| typ_wcs_high | -63.5 | 69.0 | 4.40 |
-| typ_bcs_low | -48.6 | 53.2 | 3.41 |
-| fast_cold_low | -46.4 | 50.8 | 3.26 |
+| Crossing | gain_r1 (code) | gain_r2 (code) | THD r1 / r2 | low / high / step | settle |
+|---|---|---|---|---|---|
+| slow_hot | 328.2 ps/V (010) | 611.6 ps/V (011) | -67.9 / -66.3 dB | -62.6 / 68.6 / 4.39 ps | 4 cycles |
+| fast_cold_low | 271.4 ps/V (000) | 560.2 ps/V (000) | -48.3 / -55.9 dB | -46.8 / 51.2 / 3.28 ps | 3 cycles |
+| fast_hot_low | 264.5 ps/V (000) | 541.2 ps/V (000) | -66.3 / -62.4 dB | -46.3 / 50.6 / 3.24 ps | 3 cycles |
+| typ_wcs_high | 324.6 ps/V (001) | 656.6 ps/V (001) | -52.9 / -60.1 dB | -63.9 / 69.3 / 4.42 ps | 3 cycles |
+| typ_bcs_low | 262.2 ps/V (000) | 575.7 ps/V (000) | -49.5 / -65.3 dB | -48.9 / 53.5 / 3.41 ps | 3 cycles |
 
 ## 3. Ports
 
@@ -175,38 +173,42 @@ The design-review runs are make targets outside CI, recorded in
 
 ## 5. Bench run time
 
-All of CI took 41 minutes on 8 cores and 245 CPU minutes (the `time` line
-that `.ci/run` prints), over the 30 minutes aimed at and over the 200 CPU
-minutes that keep a 2-core machine within 120 minutes (listed). A first run
-of the same design, with four nine-level search slots in each convert bench,
-had taken 221 CPU minutes, and its convert runs about 850 s each against
-about 1100 s here, so the two runs are not comparable to the minute. The table below gives each bench's
-seconds per run from the file times of its run folders in that run
-(`tools/bench_times.py --run`). Every run is one ngspice thread, so these
+All of CI took 32.7 minutes on 8 cores and 193 CPU minutes (the `time` line
+that `.ci/run` prints, clean-clone run of commit 37f9fbf), under the 200 CPU
+minutes that keep a 2-core machine within 120 minutes. The run of commit
+ebced50 had taken 41 minutes and 245 CPU minutes. The search slots of the
+convert benches, the lead-in of trim_range and the offset deck outside its
+read cycles now run at the step that truncation allows, with every printed
+figure unmoved in comparison runs, and the long benches start first. The
+table below gives each bench's seconds per run from the file times of its
+run folders in that run (`tools/bench_times.py --run`), and the Newton
+iterations from the ngspice logs. Every run is one ngspice thread, so these
 seconds stand for its CPU seconds, less the contention of 8 runs at once.
+About 90% of each run goes to the transistor model's evaluations.
 
-| Bench | Runs | Mean seconds a run, by corner | Seconds in all |
-|---|---|---|---|
-| convert500_r1 | 1 | typ 645 | 645 |
-| convert500_r2 | 1 | typ 636 | 636 |
-| convert_r1 | 3 | fast_hot 1082, slow_cold 1113, typ 1116 | 3311 |
-| convert_r2 | 3 | fast_hot 1070, slow_cold 1100, typ 1077 | 3247 |
-| offset | 30 | typ 54 | 1633 |
-| startup | 3 | fast_hot 130, slow_cold 126, typ 129 | 385 |
-| trim_range | 3 | fast_hot 289, slow_cold 264, typ 286 | 839 |
-| trim_search | 15 | fast_hot 268, slow_cold 237, typ 262 | 3833 |
-| all | | | 14528 |
+| Bench | Runs | Mean seconds a run, by corner | Seconds in all | Newton iterations in all |
+|---|---|---|---|---|
+| convert500_r1 | 1 | typ 336 | 336 | 134864 |
+| convert500_r2 | 1 | typ 518 | 518 | 215917 |
+| convert_r1 | 3 | fast_hot 774, slow_cold 794, typ 765 | 2332 | 871748 |
+| convert_r2 | 3 | fast_hot 748, slow_cold 775, typ 771 | 2295 | 866007 |
+| offset | 30 | typ 40 | 1186 | 410482 |
+| startup | 3 | fast_hot 180, slow_cold 169, typ 180 | 530 | 218611 |
+| trim_range | 3 | fast_hot 210, slow_cold 193, typ 202 | 605 | 239616 |
+| trim_search | 15 | fast_hot 220, slow_cold 194, typ 196 | 3052 | 1209344 |
+| all | | | 10853 | |
 
 ## 6. Open items
 
 Every row missed on the extracted core is listed with its figure in
-`signoff/pending`, which CI prints, and so is the CPU time of CI. The main one is the gain at typ and
-fast_hot: the wiring of the source's drain and branch nets lowers the gain
-by up to 30% at typ and fast_hot and by 10% at slow_cold, which the coarse
-path cannot span at fast_hot. Removing that wiring from the extracted netlist
-restores the schematic's gain, so its routing is the next layout change. The
-Python model of errors and noise, the model fault and the datasheet are not
-built yet.
+`signoff/pending`, which CI prints. The main one is the gain at fast_hot and at the 1.08 V crossings with bcs passives.
+The charge of the source's drain wiring behind the ramp switch lowers the
+gain by up to 30% and widens its spread over the corners beyond the reach
+of the coarse path. Three attempts are recorded in `doc/failures.rst`. A
+common-gate PMOS in the ramp path met both gain rows at every corner, but
+it took the source units out of saturation and the untrimmed offset to
+46.6 ps, so it was not kept. The Python model of errors and noise, the
+model fault and the datasheet are not built yet.
 
 ## 7. Files
 
