@@ -284,7 +284,9 @@ extracted figures from runs on the drawn core.
        the three corners (comparison runs citime/base, new4, new5 and
        corners), and the long benches start first. The clean-clone CI run
        of commit 37f9fbf took 193 CPU minutes and 32.7 minutes on 8 cores,
-       which leaves about 7 CPU minutes for the model bench.
+       and a second one with the same Newton iterations took 240 CPU
+       minutes and 41.8 minutes, as the machine's speed moved. This stays
+       listed.
      - CI's own time and the README's timing table.
    * - S5
      - medium

@@ -174,9 +174,13 @@ The design-review runs are make targets outside CI, recorded in
 ## 5. Bench run time
 
 All of CI took 32.7 minutes on 8 cores and 193 CPU minutes (the `time` line
-that `.ci/run` prints, clean-clone run of commit 37f9fbf), under the 200 CPU
-minutes that keep a 2-core machine within 120 minutes. The run of commit
-ebced50 had taken 41 minutes and 245 CPU minutes. The search slots of the
+that `.ci/run` prints, clean-clone run of commit 37f9fbf). A second
+clean-clone run of commit 24a5703, which changed only documents, took 41.8
+minutes and 240 CPU minutes with the same Newton iterations in every bench,
+so the machine's speed moved by about 25% between the two. CI is therefore
+at the 200 CPU minutes that keep a 2-core machine within 120 minutes only on
+a quiet machine (listed). The run of commit ebced50 had taken 41 minutes
+and 245 CPU minutes. The search slots of the
 convert benches, the lead-in of trim_range and the offset deck outside its
 read cycles now run at the step that truncation allows, with every printed
 figure unmoved in comparison runs, and the long benches start first. The
@@ -201,7 +205,8 @@ About 90% of each run goes to the transistor model's evaluations.
 ## 6. Open items
 
 Every row missed on the extracted core is listed with its figure in
-`signoff/pending`, which CI prints. The main one is the gain at fast_hot and at the 1.08 V crossings with bcs passives.
+`signoff/pending`, which CI prints, and so is the CPU time of CI. The main
+one is the gain at fast_hot and at the 1.08 V crossings with bcs passives.
 The charge of the source's drain wiring behind the ramp switch lowers the
 gain by up to 30% and widens its spread over the corners beyond the reach
 of the coarse path. Three attempts are recorded in `doc/failures.rst`. A
