@@ -12,7 +12,7 @@ from lazyslope.ngspice import SimulationError
 
 RECORD = 64
 SIGNAL_BIN = 31
-SEARCH_LEVELS = 3
+SEARCH_LEVELS = 2
 
 
 def main():
@@ -30,7 +30,7 @@ def main():
     other = 3 - arguments.range
 
     # search slots, the gain slot, the other range at the same code, the sine record
-    # Three levels a trial choose the code, as in the trim search; the
+    # Two levels a trial choose the code, as in the trim search, and the
     # printed gain comes from the full staircase at the chosen code.
     trial_length = 1 + SEARCH_LEVELS
     slot_length = 1 + arguments.levels

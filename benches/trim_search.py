@@ -9,7 +9,7 @@ from lazyslope import measure, search, testbench
 from lazyslope.ngspice import SimulationError
 
 PERIOD = 2.5e-9
-LEVELS = 3
+LEVELS = 2
 TRIALS = 6
 
 # One cycle a trial: the offsets of a code measured one and two cycles after
@@ -22,8 +22,10 @@ def main():
     parser.add_argument("--step", type=float, default=5e-12)
     step = parser.parse_args().step
 
-    # Three staircase levels per gain trial keep this bench short. The
-    # nine-level gain is reported by convert_r1 and convert_r2.
+    # Two levels a gain trial, at -45% and +45% of full scale. A middle level
+    # adds nothing, since the least-squares slope of three equally spaced
+    # levels is that of its two ends. The nine-level gain is reported by
+    # convert_r1 and convert_r2.
     slot_length = 1 + LEVELS
     part_length = search.SLOTS * slot_length + SPACING * TRIALS
     starts = {1: search.LEAD, 2: search.LEAD + part_length + 1}
