@@ -285,8 +285,14 @@ extracted figures from runs on the drawn core.
        corners), and the long benches start first. The clean-clone CI run
        of commit 37f9fbf took 193 CPU minutes and 32.7 minutes on 8 cores,
        and a second one with the same Newton iterations took 240 CPU
-       minutes and 41.8 minutes, as the machine's speed moved. This stays
-       listed.
+       minutes and 41.8 minutes, as the machine's speed moved, and a third
+       (commit d787143) 223 CPU minutes and 37.0 minutes. Every search
+       trial now takes two levels, at -45% and +45% of full scale, since the
+       least-squares slope of three equally spaced levels is that of its two
+       ends. That cut the trim search's Newton iterations by 15% with the
+       same codes and residuals moved by under 0.07 ps (run lead/ts2, typ
+       and slow_cold, 5 samples each), and moved convert_r1 at typ by
+       0.02 ps/V and 0.004 dB (run lead/cv2). This stays listed.
      - CI's own time and the README's timing table.
    * - S5
      - medium
