@@ -8,7 +8,7 @@ CORES   := $(shell nproc)
 CHECKS  := stress $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: typ test setup pytest checks stress signoff halving coupling codes margin crossings timing cases clean
+.PHONY: typ test setup pytest checks stress signoff halving coupling codes gains thd500 margin crossings timing cases clean
 
 # converter at typical
 typ: setup layout
@@ -50,6 +50,12 @@ coupling: layout
 
 codes: layout
 	signoff sim $(CONFIG) thd_codes_r1 thd_codes_r2 --corner typ --out build/codes -j 2
+
+gains: layout
+	signoff sim $(CONFIG) gain_codes_r1 gain_codes_r2 --corner typ,slow_cold,fast_hot --out build/gains -j 2
+
+thd500: layout
+	signoff sim $(CONFIG) convert500_r1 convert500_r2 --corner slow_cold,fast_hot --out build/thd500 -j 2
 
 margin: layout
 	signoff sim $(CONFIG) margin --corner typ,slow_cold,fast_hot --out build/margin -j 3

@@ -53,7 +53,9 @@ def main():
     # follows keep the record step, and at typ the printed figures moved by
     # under 0.002 ps/V and 0.002 dB.
     code, _ = search.run_gain_search(session, slots, target, bounded=False)
-    gain = session.staircase_gain(chosen)
+    inputs, chosen_delays = session.staircase_delays(chosen)
+    gain = measure.gain(inputs, chosen_delays)
+    half_delta = measure.half_gain_delta_pct(inputs, chosen_delays)
     if arguments.ratio:
         session.set_range(other)
         other_gain = session.staircase_gain(staircases[-1])
@@ -68,6 +70,7 @@ def main():
     inside = time >= starts[0]
     print(f"gain_code = {code}")
     print(f"gain_ps_per_v = {gain * 1e12:.3f}")
+    print(f"half_gain_delta_pct = {half_delta:.4f}")
     if arguments.ratio:
         print(f"range_ratio = {ratio:.4f}")
     print(f"conversions = {measure.conversions(time, outp, outn, volts / 2, starts, period)}")

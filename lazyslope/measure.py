@@ -119,6 +119,41 @@ def gain(inputs, delays):
     return slope
 
 
+def half_gains(inputs, delays):
+    """Gains of the lower and the upper half of a staircase, by input.
+
+    The halves share the middle level, so 9 levels give levels 1 to 5 and
+    5 to 9. An odd count of three or more distinct levels is needed.
+    """
+    inputs, delays = np.asarray(inputs, float), np.asarray(delays, float)
+    count = len(inputs)
+    if count != len(delays) or count < 3 or count % 2 == 0:
+        raise MeasureError(f"half gains need an odd count of levels, one delay each ({count} inputs, "
+                           f"{len(delays)} delays)")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(delays))):
+        raise MeasureError("the staircase holds nan or inf")
+    order = np.argsort(inputs)
+    inputs, delays = inputs[order], delays[order]
+    if np.any(np.diff(inputs) == 0):
+        raise MeasureError("the staircase repeats a level")
+    middle = count // 2
+    return gain(inputs[:middle + 1], delays[:middle + 1]), gain(inputs[middle:], delays[middle:])
+
+
+def half_gain_delta_pct(inputs, delays):
+    """Upper-half gain less lower-half gain, in percent of their mean.
+
+    Positive when the upper half has the larger gain in magnitude, for
+    either polarity. An odd-order bend is symmetric about the middle level
+    and leaves the halves equal, so this sees even order only.
+    """
+    lower, upper = half_gains(inputs, delays)
+    mean = (lower + upper) / 2
+    if mean == 0:
+        raise MeasureError("the staircase has no gain")
+    return 100 * (upper - lower) / mean
+
+
 HARMONICS = range(2, 10)
 
 

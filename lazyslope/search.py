@@ -74,7 +74,11 @@ class Session:
 
     def staircase_gain(self, levels, bounded=True):
         """Gain over (cycle, differential volts) levels run in this session."""
-        return measure.gain([volts for _, volts in levels], self.delays([cycle for cycle, _ in levels], bounded))
+        return measure.gain(*self.staircase_delays(levels, bounded))
+
+    def staircase_delays(self, levels, bounded=True):
+        """Inputs and dt of (cycle, differential volts) levels run in this session."""
+        return [volts for _, volts in levels], self.delays([cycle for cycle, _ in levels], bounded)
 
     def delays(self, cycles, bounded=True):
         """Run through the given cycles and return dt of each. Unbounded,

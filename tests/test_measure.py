@@ -68,6 +68,65 @@ def test_gain_needs_two_inputs():
         measure.gain([0.1, 0.1], [1e-12, 2e-12])
 
 
+# half-staircase gains
+# A range-2 staircase whose gain bends from 640 to 800 ps/V at the middle
+# level gives 22.22% between its halves.
+HALF_INPUTS = np.linspace(-0.225, 0.225, 9)
+
+
+def bent(lower, upper):
+    return np.where(HALF_INPUTS < 0, lower * HALF_INPUTS, upper * HALF_INPUTS) + 5e-12
+
+
+def test_half_gains_of_known_bend():
+    lower, upper = measure.half_gains(HALF_INPUTS, bent(640e-12, 800e-12))
+    assert lower == pytest.approx(640e-12, rel=1e-9)
+    assert upper == pytest.approx(800e-12, rel=1e-9)
+    assert measure.half_gain_delta_pct(HALF_INPUTS, bent(640e-12, 800e-12)) == pytest.approx(22.222, abs=0.001)
+
+
+def test_half_gain_delta_changes_sign_with_the_halves():
+    assert measure.half_gain_delta_pct(HALF_INPUTS, bent(800e-12, 640e-12)) == pytest.approx(-22.222, abs=0.001)
+
+
+def test_half_gain_delta_with_swapped_polarity():
+    # The 800 ps/V half now lies at the lower inputs, with a negative gain.
+    delays = bent(640e-12, 800e-12)
+    assert measure.half_gains(-HALF_INPUTS, delays) == pytest.approx((-800e-12, -640e-12), rel=1e-9)
+    assert measure.half_gain_delta_pct(-HALF_INPUTS, delays) == pytest.approx(-22.222, abs=0.001)
+
+
+def test_half_gains_follow_input_not_run_order():
+    delays = bent(640e-12, 800e-12)
+    forward = measure.half_gains(HALF_INPUTS, delays)
+    assert measure.half_gains(HALF_INPUTS[::-1], delays[::-1]) == pytest.approx(forward, rel=1e-12)
+
+
+def test_doubled_gain_leaves_half_gain_delta():
+    delays = bent(640e-12, 800e-12)
+    lower, upper = measure.half_gains(HALF_INPUTS, 2 * delays)
+    assert (lower, upper) == pytest.approx((1280e-12, 1600e-12), rel=1e-9)
+    assert measure.half_gain_delta_pct(HALF_INPUTS, 2 * delays) == pytest.approx(22.222, abs=0.001)
+
+
+def test_odd_order_bend_leaves_halves_equal():
+    delays = 640e-12 * HALF_INPUTS + 2e-9 * HALF_INPUTS ** 3
+    assert measure.half_gain_delta_pct(HALF_INPUTS, delays) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("inputs, delays", [
+    (HALF_INPUTS, bent(640e-12, 800e-12)[:-1]),
+    (HALF_INPUTS[:-1], bent(640e-12, 800e-12)[:-1]),
+    (HALF_INPUTS[:1], bent(640e-12, 800e-12)[:1]),
+    (np.r_[HALF_INPUTS[:-1], HALF_INPUTS[0]], bent(640e-12, 800e-12)),
+    (HALF_INPUTS, np.r_[bent(640e-12, 800e-12)[:-1], np.nan]),
+    (HALF_INPUTS, np.zeros(9)),
+])
+def test_broken_staircase_fails(inputs, delays):
+    with pytest.raises(measure.MeasureError):
+        measure.half_gain_delta_pct(inputs, delays)
+
+
 def test_conversions_counts_clean_cycles():
     waves = outputs("outputs_good.txt")
     assert measure.conversions(waves["time"], waves["v(outp)"], waves["v(outn)"], 0.6, STARTS, PERIOD) == 4
