@@ -29,9 +29,10 @@ def main():
     session = search.Session("gain_codes", stimulus, arguments.range, end, arguments.step)
 
     # The lead-in only settles the bias legs, so it takes whatever step the
-    # truncation error allows. Every staircase keeps the given step, which
-    # is the step of the gain that convert prints.
-    session.simulator.run_until(search.LEAD * period, arguments.step, end, bounded=False)
+    # truncation error allows. It stops in the track phase, where convert
+    # changes its codes too. Every staircase keeps the given step, which is
+    # the step of the gain that convert prints.
+    session.simulator.run_until((search.LEAD - 0.2) * period, arguments.step, end, bounded=False)
 
     gains, deltas = {}, {}
     for code, staircase in zip(CODES, staircases):
