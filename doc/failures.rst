@@ -304,6 +304,20 @@ Block benches named here were scratch decks, not kept in the project.
      - Output edges need the record step wherever they can fall.
      - Not kept. The gain slot, the range-ratio slot and the record keep
        2.5 ps.
+   * - A record stepped freely over each track phase, from 0.62 to 0.92 of
+       the period, read -50.8 dB against -62.2 dB (convert_r1, typ, run
+       lead/rec1). Free from 0.62 to 0.80 of the period it read -62.17 dB,
+       but saved only 6% of the Newton iterations (run lead/rec2).
+     - The held value is set in the 0.2 ns before the sampling edge, and
+       the bounded part of each cycle is where the iterations go.
+     - Not kept.
+   * - Free steps in the trim search's gain slots saved 1.5% of its Newton
+       iterations (run lead/ts_free), and free steps in both start-up runs
+       saved 12% but moved a bootstrap reading by 1.6 mV at fast_hot (run
+       lead/su_free).
+     - Truncation already sets the step in both.
+     - Not kept. The search trials take two levels instead (section 4 of
+       the design review table, S4).
    * - The trim search at reltol 1e-3, or split into two transients, moved
        the residuals by 0.2 to 0.3 ps, and the offset deck at a 10 ps step
        by up to 0.22 ps (scratch runs citime/new1, new3, var).
