@@ -9,6 +9,7 @@ CHECKS  := stress $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: typ test setup pytest checks stress signoff halving coupling codes margin crossings timing cases clean
+.PHONY: schematic schematic-convert schematic-offset schematic-trim power plots results
 
 # converter at typical
 typ: setup layout
@@ -53,6 +54,43 @@ codes: layout
 
 margin: layout
 	signoff sim $(CONFIG) margin --corner typ,slow_cold,fast_hot --out build/margin -j 3
+
+# datasheet runs, outside CI
+SHEET_CORNERS := typ,slow_cold,fast_hot
+JOBS          ?= 3
+
+schematic: schematic-convert schematic-offset schematic-trim
+
+schematic-convert:
+	signoff sim $(CONFIG) convert_r1 convert_r2 trim_range startup --schematic --corner $(SHEET_CORNERS) --out build/schematic/convert -j $(JOBS)
+
+schematic-offset:
+	signoff sim $(CONFIG) offset --schematic --out build/schematic/offset -j $(JOBS)
+
+schematic-trim:
+	signoff sim $(CONFIG) trim_search --schematic --out build/schematic/trim -j $(JOBS)
+
+power: layout
+	signoff sim $(CONFIG) power --corner typ --out build/power
+
+# Datasheet tables and plots from one signoff run and the runs above. The
+# results target also rewrites the README's table from the same run.
+SIGNOFF_RUN    ?= build/signoff/lazyslope
+SIGNOFF_NAME   ?= the sign-off run
+SCHEMATIC_RUNS ?= build/schematic/convert build/schematic/offset build/schematic/trim
+CROSSING_RUNS  ?= build/crossings build/trim2/cross
+GAINS_RUN      ?= build/gains
+POWER_RUN      ?= build/power
+PLOTS_SKIP     ?=
+
+results:
+	$(PYTHON) tools/results_table.py --out $(SIGNOFF_RUN) --name "$(SIGNOFF_NAME)" --readme README.md \
+	  --rst doc/tables --schematic $(SCHEMATIC_RUNS) --crossings $(CROSSING_RUNS) \
+	  --gains $(GAINS_RUN) --power $(POWER_RUN)
+
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib numpy
+	$(PYTHON) tools/plots.py --run $(SIGNOFF_RUN) --gains $(GAINS_RUN) $(addprefix --skip ,$(PLOTS_SKIP))
 
 timing:
 	$(PYTHON) tools/bench_times.py

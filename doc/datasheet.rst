@@ -1,0 +1,402 @@
+===================
+lazyslope datasheet
+===================
+
+1. Description
+==============
+
+lazyslope is a pseudo-differential, constant-slope voltage-to-time
+converter (VTC) for IHP SG13G2, built from sg13_lv MOS and cap_cmim
+capacitors. It is the front end of a time-domain ADC in the IF chain of a
+radio receiver and converts at 400 MS/s. The differential input sets the
+delay between the rising edges of the two outputs::
+
+    dt = t(OUTN) - t(OUTP) = G (V(INP) - V(INN)) + offset
+    G  = Cs / I,    Cs = C1 C2 / (C1 + C2)
+
+Each half samples its input onto C1 through a bootstrapped switch S1. On
+the opposite phase a second bootstrapped switch S2 shares that charge into
+the C2 bank and node X, so X steps to a fraction alpha of the input, well
+below the sensing threshold. A PMOS source then ramps X at a constant slope
+until a skewed inverter trips. The step and the slope both scale with the
+capacitance at X, so the gain is set by the series capacitance Cs and one
+current. This is the shrink-sampling technique of *A 0.6 V 4 GS/s -56.4 dB
+THD Voltage-to-Time Converter in 28 nm CMOS* (Chen, Boon and Liang, IEEE
+Access), section II.B.
+
+The C2 bank gives two input ranges (1.0 and 0.5 Vpp differential) with one
+320 ps output span. A 3-bit coarse current code sets the gain, and a 5-bit
+delay trim on the P half removes the time offset. The range, gain and trim
+bits are static pins, and the IP holds no control logic.
+
+2. Block diagram
+================
+
+The top cell holds one pulse generator and bias generator, shared by both
+halves, two half-channel cores, two delay trims and two output buffers. The
+N half carries a trim held at code 10000, so that both halves see equal
+loads when untrimmed.
+
+::
+
+                 CLK --> pulsegen --> PH1 PH1B PH2 PH2B ----------+ (both halves)
+               IBIAS --> biasgen  --> VBP  VBN  VTP  VTN          |
+                                       |    |    |    |           |
+   INP --> vtc_core: S1 - C1 - S2 - c2bank - X - sense --> trim --> outbuf --> OUTP
+                                            |            (TRIM4..0)
+                                csource (VBP, GAIN2..0)
+   INN --> vtc_core (VBN) -------------------------------> trim --> outbuf --> OUTN
+                                                         (held at 10000)
+
+Each block is one SPICE subcircuit, listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Block
+     - Netlist
+     - Function
+   * - pulsegen
+     - ``ip/pulsegen.sp``
+     - Non-overlapping phases PH1 (track and reset) and PH2 (convert) from
+       the clock
+   * - biasgen
+     - ``ip/biasgen.sp``
+     - Mirror of IBIAS into four separate PMOS gate legs, one for each
+       source and each trim, each with its own decoupling
+   * - vtc_core
+     - ``ip/vtc_core.sp``
+     - One half-channel: S1, C1, S2, the C2 bank, the reset switches, the
+       ramp source with its coarse path, and the sensing inverter with two
+       sharpening stages. This is the drawn block
+   * - trim
+     - ``ip/trim.sp``
+     - 5-bit switched-MIM delay, current-starved from its own bias leg
+   * - outbuf
+     - ``ip/outbuf.sp``
+     - Two-stage buffer skewed for a sharp rising edge into the TDC
+
+3. Pins
+=======
+
+The top cell ``lazyslope`` (``ip/lazyslope.sp``) has the pins below. A
+static pin is driven by a source, and its complement is made inside the
+block that uses it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+   * - INP, INN
+     - input
+     - 0.35 to 0.85 V (RANGE = 0) or 0.475 to 0.725 V (RANGE = 1), common
+       mode 0.60 V
+   * - CLK
+     - input
+     - 400 MS/s sampling clock, 50% duty
+   * - IBIAS
+     - input
+     - 20 uA into the pin
+   * - RANGE
+     - static
+     - 0 selects 1.0 Vpp, 1 selects 0.5 Vpp (section 6)
+   * - GAIN2..GAIN0
+     - static
+     - Coarse gain code. A larger code adds source current and lowers the
+       gain (section 6)
+   * - TRIM4..TRIM0
+     - static
+     - Delay trim of OUTP, offset binary. Code 10000 is untrimmed, and
+       lower codes move OUTP earlier (section 7)
+   * - OUTP, OUTN
+     - output
+     - Rise at the conversion, fall in the track phase
+
+4. Operating conditions
+=======================
+
+The converter is specified over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Quantity
+     - Value
+   * - Supply
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - Sampling rate
+     - 400 MS/s (500 MS/s as a stretch figure at typ)
+   * - Bias current
+     - 20 uA into IBIAS
+   * - Input common mode
+     - 0.60 V, from the driver
+   * - Output load
+     - Next stage of a ring-oscillator TDC, an sg13g2_dfrbp_1 clock pin and
+       an sg13g2_inv_4 input with 15 fF of wire
+
+Every figure is judged at the three corners below. The crossing corners of
+``runs/crossings.toml`` pair the supply with the other passive corner, and
+are run outside CI (section 5.3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - MOS
+     - Supply
+     - Temperature
+     - Passives
+   * - typ
+     - tt
+     - 1.20 V
+     - 27 C
+     - typical
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - fast_hot
+     - ff
+     - 1.32 V
+     - 85 C
+     - bcs
+
+5. Electrical characteristics
+=============================
+
+Each figure names its source. An extracted figure simulates the drawn
+core as Magic extracts it, with wiring capacitance only, and the blocks
+that are not drawn (pulsegen, biasgen, trim and outbuf) as schematics with
+estimated wire loads. A schematic figure simulates every block from its
+netlist with estimated wire loads. A model figure comes from the Python
+model of errors and noise (section 10). Every testbench drives the inputs
+and the clock through 50 ohm with 50 ps edges, takes IBIAS from a 20 uA
+source and loads each output as in section 4.
+
+The figures are measured as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Condition
+   * - THD
+     - 64 coherent samples of a full-scale 193.75 MHz sine (bin 31),
+       harmonics 2 to 9 folded into the record's spectrum, after the
+       coarse search
+   * - Gain
+     - Least-squares slope of a nine-level staircase across 90% of full
+       scale, at the code that the coarse search chose
+   * - Untrimmed offset
+     - Zero input, trim 10000, gain code 100, the value of larger magnitude
+       of the two ranges, 30 mismatch samples at typ, 3 sigma about the
+       mean
+   * - Trimmed offset
+     - The coarse search and then the trim search at zero input in each
+       range, the residual of larger magnitude, 5 mismatch samples a corner
+   * - Trim reach and step
+     - All 32 codes at zero input and gain code 100 in one run
+   * - Bootstrap settling
+     - Supply and every node from zero, DC input at 0.60 V. A capacitor has
+       settled from the first cycle after which it stays within 1% of its
+       mean over cycles 21 to 24, and 25 is printed when it never does
+   * - Power
+     - Mean VDD current over the THD record times VDD, which includes the
+       testbench's IBIAS and the TDC load
+
+5.1 At the sign-off corners
+---------------------------
+
+.. include:: tables/rows.rst
+
+Gains are taken after the coarse search and offsets at gain code 100
+(untrimmed) or after the trim search. The 500 MS/s rows are stretch rows at
+typ, with a 242.19 MHz input. A row marked pending has no figure yet or is
+missed, and stands in the pending list (``signoff/pending``) with its
+figure. The source column is read from each run folder's netlist, in which
+vtc_core is the extraction. Note that signoff's own table
+(``spec/table.md``) says "on the schematic" for these rows, since the other
+blocks are not drawn.
+
+5.2 Schematic and extracted
+---------------------------
+
+.. include:: tables/schematic.rst
+
+.. include:: tables/search.rst
+
+The C2 trim unit and the coarse base are set against the extraction, whose
+wiring on the source's drain lowers the gain (design review, section 4,
+S8). The schematic therefore sits at other codes than the extraction.
+
+5.3 Crossings
+-------------
+
+.. include:: tables/crossings.rst
+
+6. Gain and range
+=================
+
+RANGE selects the C2 of the bank (``ip/c2bank.sp``), with C1 of four 25 fF
+units in each half. The switched section connects to X through an NMOS
+gated by RANGE, and its inner plate is reset in PH1, so nothing in the bank
+switches Y.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 40 20 25
+
+   * - RANGE
+     - C2
+     - Input span
+     - Gain after coarse trim
+   * - 0
+     - 50 fF (two fixed units)
+     - 1.0 Vpp
+     - 320 ps/V within 5%
+   * - 1
+     - 115.5 fF (two fixed units, and two switched units with a 15.5 fF
+       trim unit)
+     - 0.5 Vpp
+     - 640 ps/V within 5%
+
+The coarse code steers binary branches of source units onto X
+(``ip/csource.sp``). Every unit conducts at every code, and a branch that
+is off goes to its own dump, so the load on the bias leg does not change
+with the code. A unit carries about 5.6 uA at typ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - GAIN2..0
+     - Source units on X
+     - Gain
+   * - 000
+     - 10.5
+     - highest
+   * - code k
+     - 10.5 + k
+     - falls as k rises
+   * - 111
+     - 17.5
+     - lowest
+
+The gain at each code and corner is given below.
+
+.. include:: tables/gain_codes.rst
+
+7. Delay trim
+=============
+
+The trim of each half is a binary bank of MIM units on the trim node,
+charged by a current starved from its own bias leg (``ip/trim.sp``). Each
+unit is two minimum MIMs in series, so the step is
+
+::
+
+    step = Cu Veff / I
+
+where Cu is the unit (about 1.0 fF), Veff the level at which the buffer's
+first stage decides (0.68 V at typ) and I the starved current (180 uA).
+Code 10000 is untrimmed. Lower codes move OUTP earlier and raise dt, and
+higher codes move it later. A trim code holds for one range and one gain
+code, because the untrimmed offset depends on both.
+
+.. include:: tables/trim_codes.rst
+
+.. image:: trim_codes.png
+   :alt: dt shift against trim code at the three corners
+
+8. Timing
+=========
+
+One period is 2.5 ns. PH1 (track and reset) follows CLK low and PH2
+(convert) follows CLK high, with a non-overlap gap on each side. X is held
+at VSS in PH1 and floats only in the gap, so the ramp starts with the
+charge sharing. The source is switched off about 40 ps after the sensing
+output falls, which holds X near 0.6 V for the rest of PH2.
+
+.. include:: tables/timing.rst
+
+The settling of the charge sharing is not measured by this testbench. The
+latest edge at the extremes of code and input (gain code 000, trim 11111,
+most negative input) is measured by ``make margin`` and is listed as
+missed in the pending list.
+
+9. Power
+========
+
+The rows power_r1 and power_r2 (section 5.1) hold the total. The split
+below was measured with a separate ammeter on the supply of each block.
+
+.. include:: tables/power.rst
+
+The trims carry their starved current for the whole period, steered to VSS
+between conversions, so that the starver never leaves saturation.
+
+10. Model
+=========
+
+The model (``lazyslope/model.py``) composes each half from block curves
+taken at the corner of the run: the held step alpha(Vin) Vin with the
+input-dependent turn-off of S1, the capacitance at X against its voltage,
+the ramp current against V_X with its channel-length modulation, and the
+delay of the sensing chain against the slope at the crossing. The two
+halves are composed with their own curves, and dt is taken as their
+difference. kT/C on C1, the reset noise on X and Y and a jitter estimate
+from .noise go into the SNDR, never into the THD. ngspice has no periodic
+noise analysis and its devices are silent in transient, so every figure
+that holds noise is an estimate.
+
+The model bench (``model``) runs the block runs, the model and the
+transistor records at gain code 000 in each range, and prints the figures
+below. The rows model_thd_r1 and model_thd_r2 hold the model's THD to
+within 3 dB of the transistors at typ, and model_sndr is a stretch row.
+
+.. include:: tables/model.rst
+
+The spectrum of the transistor record of convert_r1 at typ is drawn below,
+with the model's record beside it once the model bench has written it.
+
+.. image:: spectrum_r1.png
+   :alt: dt spectrum of the range-1 record at typ
+
+11. Layout
+==========
+
+The half-channel core is drawn by a KLayout script (``layout/vtc_core.py``)
+from the kit's PCells. The MIM capacitors form one array above the device
+rows, and the source units and their coarse branches share one diffusion
+in one row. Its
+bounding box is 42.47 by 46.37 um (1969 um2, as ``make layout`` prints it),
+against a budget of 40 by 40 um (listed). The drawn core is extracted with
+capacitance only and goes back into every bench of the converter.
+
+.. include:: tables/core.rst
+
+.. image:: vtc_core_layout.png
+   :alt: drawn half-channel core
+
+12. Open items
+==============
+
+Every row missed on the extracted core and every part not built stands in
+the pending list with its figure, and CI prints it. The main one is the
+gain at fast_hot and at the 1.08 V crossings with bcs passives, where the
+coarse path has no code left. The failures met on the way and the three
+attempts at the gain are recorded in the failure notes, and the findings of
+both reviews in the design review table.
