@@ -123,8 +123,14 @@ def main():
     time = waves["time"]
     inside = time >= first * period
     total = measure.power_mw(time[inside], waves["i(vdd)"][inside], volts)
-    blocks = {label: measure.power_mw(time[inside], waves[ammeter(block)][inside], volts)
-              for block, label in BLOCKS.items()}
+    blocks = {}
+    for block, label in BLOCKS.items():
+        # An ammeter carries a block's current from VDD into the block, so a
+        # negative mean means that the branch was read the wrong way round.
+        current = waves[ammeter(block)][inside]
+        if np.trapezoid(current, time[inside]) <= 0:
+            raise measure.MeasureError(f"{label} draws no current from VDD through its ammeter")
+        blocks[label] = measure.power_mw(time[inside], current, volts)
     for label, value in blocks.items():
         print(f"power_{label}_mw = {value:.4f}")
     print(f"power_blocks_mw = {sum(blocks.values()):.4f}")

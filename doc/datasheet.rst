@@ -67,15 +67,45 @@ Each block is one SPICE subcircuit, listed below.
        source and each trim, each with its own decoupling
    * - vtc_core
      - ``ip/vtc_core.sp``
-     - One half-channel: S1, C1, S2, the C2 bank, the reset switches, the
-       ramp source with its coarse path, and the sensing inverter with two
-       sharpening stages. This is the drawn block
+     - One half-channel with S1, C1, S2, the C2 bank, the reset switches,
+       the ramp source with its coarse path, and the sensing inverter with
+       two sharpening stages. This is the drawn block
    * - trim
      - ``ip/trim.sp``
      - 5-bit switched-MIM delay, current-starved from its own bias leg
    * - outbuf
      - ``ip/outbuf.sp``
      - Two-stage buffer skewed for a sharp rising edge into the TDC
+
+The choices below follow from the design review, where each has its
+failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Choice
+     - Reason
+   * - The switched C2 section connects on the X side, and nothing
+       switches Y (R1)
+     - A switch on Y would open while Y follows X up the ramp and kink the
+       range-2 gain within one record
+   * - Every coarse branch is steered between X and its own dump (S7)
+     - An off branch left floating on the common drain swung with X and
+       cost 14 to 20 dB of THD
+   * - Two sharpening stages follow the sensing inverter, and the trim
+       current is steered (S1)
+     - A slow S edge made the trim step follow the MOS corner
+   * - Each source and each trim has its own bias leg with its own
+       decoupling (R9)
+     - Shared bias lines let one half's kick move the other half's edge
+   * - Devices between boosted nodes and rails are protected by cascodes
+       (R5)
+     - A boosted gate near 2.1 V at fast_hot would put more than 1.6 V
+       across a device
+   * - The source units run in saturation up to the trip point (R10)
+     - A triode source over the step would need more than 1.47 V of
+       source-gate voltage and would add jitter
 
 3. Pins
 =======
@@ -228,8 +258,8 @@ typ, with a 242.19 MHz input. A row marked pending has no figure yet or is
 missed, and stands in the pending list (``signoff/pending``) with its
 figure. The source column is read from each run folder's netlist, in which
 vtc_core is the extraction. Note that signoff's own table
-(``spec/table.md``) says "on the schematic" for these rows, since the other
-blocks are not drawn.
+(``spec/table.md``) reads "on the schematic" for these rows, and its notes
+list pulsegen, biasgen, trim and outbuf as simulated from their netlists.
 
 5.2 Schematic and extracted
 ---------------------------
@@ -352,10 +382,10 @@ between conversions, so that the starver never leaves saturation.
 =========
 
 The model (``lazyslope/model.py``) composes each half from block curves
-taken at the corner of the run: the held step alpha(Vin) Vin with the
-input-dependent turn-off of S1, the capacitance at X against its voltage,
-the ramp current against V_X with its channel-length modulation, and the
-delay of the sensing chain against the slope at the crossing. The two
+taken at the corner of the run. These are the held step alpha(Vin) Vin
+with the input-dependent turn-off of S1, the capacitance at X against its
+voltage, the ramp current against V_X with its channel-length modulation,
+and the delay of the sensing chain against the slope at the crossing. The two
 halves are composed with their own curves, and dt is taken as their
 difference. kT/C on C1, the reset noise on X and Y and a jitter estimate
 from .noise go into the SNDR, never into the THD. ngspice has no periodic

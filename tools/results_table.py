@@ -405,13 +405,18 @@ def timing_rst(arguments):
     intro = ("The events of one period follow the rising clock edge at the times below, measured at typ "
              f"over the same 64-cycle record ({kind} core, run folder ``{label(arguments.power)}``). Each time "
              "is a mean over the record unless the event says otherwise.")
-    return [intro, ""] + list_table(["Event", "Measured (typ)", "Budget"], body, [50, 20, 30])
+    return [intro, ""] + list_table(["Event", "Measured (typ)", "Planned"], body, [50, 20, 30])
 
 
 MODEL = [("thd_r1_db", "THD of the model, range 1", "dB"), ("thd_r2_db", "THD of the model, range 2", "dB"),
+         ("thd_transistor_r1_db", "THD of the transistor record, range 1", "dB"),
+         ("thd_transistor_r2_db", "THD of the transistor record, range 2", "dB"),
          ("thd_delta_r1_db", "Model less transistors, range 1", "dB"),
          ("thd_delta_r2_db", "Model less transistors, range 2", "dB"),
-         ("sndr_db", "SNDR with the estimated noise, range 1", "dB")]
+         ("sndr_db", "SNDR with the estimated noise, range 1", "dB"),
+         ("inl_r1_lsb", "Largest INL, range 1", "LSB"), ("inl_r2_lsb", "Largest INL, range 2", "LSB"),
+         ("dnl_r1_lsb", "Largest DNL, range 1", "LSB"), ("dnl_r2_lsb", "Largest DNL, range 2", "LSB")]
+BUDGET = re.compile(r"^budget_(\w+)_r([12])_db$")
 
 
 def model_rst(arguments):
@@ -419,12 +424,24 @@ def model_rst(arguments):
     figures = printed(runs[0]) if runs else {}
     body = [[name, f"{figures[key]:g}" if key in figures else PENDING, unit, f"``{key}``"]
             for key, name, unit in MODEL]
-    named = {key for key, _, _ in MODEL}
-    body += [[key, f"{value:g}", "", f"``{key}``"] for key, value in figures.items() if key not in named]
+    jitter = [key for key in figures if "jitter" in key]
+    body += [["Jitter, estimate from .noise", f"{figures[key]:g}", "", f"``{key}``"] for key in jitter]
+    if not jitter:
+        body.append(["Jitter, estimate from .noise", PENDING, "ps", ""])
     where = f"run folder ``{label(runs[0])}``" if runs else f"no model run in ``{label(arguments.out)}`` yet"
     intro = (f"The model bench (``model``) printed the figures below at typ ({where}). Every figure that "
              "includes noise uses the jitter estimate from .noise and is itself an estimate.")
-    return [intro, ""] + list_table(["Figure", "Value", "Unit", "Printed as"], body, [45, 15, 10, 30])
+    lines = [intro, ""] + list_table(["Figure", "Value", "Unit", "Printed as"], body, [45, 15, 10, 30])
+    terms = {}
+    for key, value in figures.items():
+        if found := BUDGET.match(key):
+            terms.setdefault(found.group(1), {})[int(found.group(2))] = value
+    if terms:
+        rows = [[term.replace("_", " "), *[f"{values[rank]:g}" if rank in values else "" for rank in (1, 2)]]
+                for term, values in terms.items()]
+        lines += ["", "The THD budget below gives the model's THD with one term at a time made ideal, at typ.",
+                  ""] + list_table(["Term made ideal", "THD r1, dB", "THD r2, dB"], rows, [50, 25, 25])
+    return lines
 
 
 def core_rst(arguments):
