@@ -362,10 +362,16 @@ output falls, which holds X near 0.6 V for the rest of PH2.
 
 .. include:: tables/timing.rst
 
-The settling of the charge sharing is not measured by this testbench. The
-latest edge at the extremes of code and input (gain code 000, trim 11111,
-most negative input) is measured by ``make margin`` and is listed as
-missed in the pending list.
+The planned column holds the times of the timing plan at typ and its
+limits over the corners. Two events miss their plan on the extracted core
+at typ. The S1 gate falls a little slower than planned, and the latest
+output edge of a full-scale record comes much later than planned, so its
+margin to the fall of PH2 is short of 250 ps even at the code that the
+search picks. The output edges still come inside PH2 in every cycle of the
+record. The settling of the charge sharing is not measured by this
+testbench. The latest edge at the extremes of code and input (gain code
+000, trim 11111, most negative input) is measured by ``make margin`` and
+is listed as missed in the pending list.
 
 9. Power
 ========
@@ -375,8 +381,10 @@ below was measured with a separate ammeter on the supply of each block.
 
 .. include:: tables/power.rst
 
-The trims carry their starved current for the whole period, steered to VSS
-between conversions, so that the starver never leaves saturation.
+The pulse generator takes the largest share. The trims carry their starved
+current for the whole period, steered to VSS between conversions, so that
+the starver never leaves saturation. The bench's part is the 20 uA of
+IBIAS, drawn from VDD by the testbench, and the TDC load cells.
 
 10. Model
 =========

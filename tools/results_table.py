@@ -358,15 +358,15 @@ POWER = [("pulsegen", "Pulse generator and phase drivers"), ("biasgen", "Bias ge
          ("trim_n", "Delay trim, N"), ("outbuf_p", "Output buffer, P"), ("outbuf_n", "Output buffer, N"),
          ("blocks", "Sum of the blocks"), ("bench", "IBIAS and the TDC loads (bench)"), ("", "Total")]
 
-TIMING = [("ph1_fall_ps", "PH1 falls, S1 opens (sampling instant)", "0.10 ns"),
-          ("s1_gate_fall_ps", "S1 gate fall, 90 to 10%, P half, largest", "at most 40 ps"),
-          ("ph2_rise_ps", "PH2 rises, S2 closes, source enabled", "0.20 ns"),
+TIMING = [("ph1_fall_ps", "PH1 falls, S1 opens (sampling instant)", "100 ps"),
+          ("s1_gate_fall_ps", "S1 gate fall, 90 to 10%, P half, largest over the record", "at most 40 ps"),
+          ("ph2_rise_ps", "PH2 rises, S2 closes, source enabled", "200 ps"),
           ("gap_ph1_ph2_ps", "Gap from PH1 fall to PH2 rise, smallest", "60 to 150 ps"),
-          ("edge_first_ps", "Earliest output edge", ""),
-          ("edge_last_ps", "Latest output edge", "0.95 ns"),
-          ("ph2_fall_ps", "PH2 falls, source off", "1.40 ns"),
+          ("edge_first_ps", "Earliest output edge over the record", ""),
+          ("edge_last_ps", "Latest output edge over the record", "950 ps"),
+          ("ph2_fall_ps", "PH2 falls, source off", "1400 ps"),
           ("edge_margin_ps", "Latest output edge to PH2 fall, smallest", "at least 250 ps"),
-          ("ph1_rise_ps", "PH1 rises, X and Y reset, outputs fall", "1.50 ns"),
+          ("ph1_rise_ps", "PH1 rises, X and Y reset, outputs fall", "1500 ps"),
           ("gap_ph2_ph1_ps", "Gap from PH2 fall to PH1 rise, smallest", ""),
           ("pulse_min_ps", "Output pulse width, smallest", "at least 300 ps")]
 
