@@ -153,15 +153,18 @@ def plot_transfer(arguments):
     for rank, colour in ((1, "tab:blue"), (2, "tab:green")):
         dt = read_csv(arguments.model / f"dt_r{rank}.csv", ["vin_v", "dt_transistor_ps", "dt_model_ps"])
         inl = read_csv(arguments.model / f"inl_r{rank}.csv", ["vin_v", "inl_lsb", "dnl_lsb"])
+        # Both records are drawn less the transistors' own straight line,
+        # since at full scale the bend is a few ps on 320.
         order = np.argsort(dt["vin_v"])
-        upper.plot(dt["vin_v"][order], dt["dt_transistor_ps"][order], ".", color=colour, markersize=3,
+        line = np.polyval(np.polyfit(dt["vin_v"], dt["dt_transistor_ps"], 1), dt["vin_v"])
+        upper.plot(dt["vin_v"][order], (dt["dt_transistor_ps"] - line)[order], ".", color=colour, markersize=3,
                    label=f"range {rank}, transistors")
-        upper.plot(dt["vin_v"][order], dt["dt_model_ps"][order], "-", color=colour, linewidth=0.8,
+        upper.plot(dt["vin_v"][order], (dt["dt_model_ps"] - line)[order], "-", color=colour, linewidth=0.8,
                    label=f"range {rank}, model")
         lower.plot(inl["vin_v"], inl["inl_lsb"], "-", color=colour, linewidth=0.8, label=f"range {rank}")
-    upper.set_ylabel("dt, ps")
+    upper.set_ylabel("dt less line, ps")
     upper.legend(fontsize=6)
-    upper.set_title("dt and model INL against differential input, typ", fontsize=9)
+    upper.set_title("dt of the 64-sample records and model INL, typ", fontsize=9)
     lower.set_xlabel("Differential input, V")
     lower.set_ylabel("INL, LSB (model)")
     lower.legend(fontsize=6)
