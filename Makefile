@@ -59,6 +59,9 @@ margin: layout
 SHEET_CORNERS := typ,slow_cold,fast_hot
 JOBS          ?= 3
 
+# A run given --corner judges every row there, so the power rows, which the
+# specification states at typ, miss at fast_hot and signoff sim exits 1.
+# Run make -k schematic to go on to the mismatch runs.
 schematic: schematic-convert schematic-offset schematic-trim
 
 schematic-convert:
@@ -67,8 +70,11 @@ schematic-convert:
 schematic-offset:
 	signoff sim $(CONFIG) offset --schematic --out build/schematic/offset -j $(JOBS)
 
-schematic-trim:
-	signoff sim $(CONFIG) trim_search --schematic --out build/schematic/trim -j $(JOBS)
+# one folder a corner, so that the corners can run side by side (make -j 3 schematic-trim JOBS=1)
+schematic-trim: schematic-trim-typ schematic-trim-slow_cold schematic-trim-fast_hot
+
+schematic-trim-%:
+	signoff sim $(CONFIG) trim_search --schematic --corner $* --out build/schematic/trim_$* -j $(JOBS)
 
 power: layout
 	signoff sim $(CONFIG) power --corner typ --out build/power
@@ -77,7 +83,7 @@ power: layout
 # results target also rewrites the README's table from the same run.
 SIGNOFF_RUN    ?= build/signoff/lazyslope
 SIGNOFF_NAME   ?= the sign-off run
-SCHEMATIC_RUNS ?= build/schematic/convert build/schematic/offset build/schematic/trim
+SCHEMATIC_RUNS ?= build/schematic/convert build/schematic/offset $(foreach corner,typ slow_cold fast_hot,build/schematic/trim_$(corner))
 CROSSING_RUNS  ?= build/crossings build/trim2/cross
 GAINS_RUN      ?= build/gains
 POWER_RUN      ?= build/power

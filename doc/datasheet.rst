@@ -270,7 +270,10 @@ list pulsegen, biasgen, trim and outbuf as simulated from their netlists.
 
 The C2 trim unit and the coarse base are set against the extraction, whose
 wiring on the source's drain lowers the gain (design review, section 4,
-S8). The schematic therefore sits at other codes than the extraction.
+S8). The schematic therefore takes other codes than the extraction, and its
+range ratio is lower. Note that the power rows are judged at typ alone, and
+the schematic run prints power at the other corners too, which the table
+leaves out.
 
 5.3 Crossings
 -------------

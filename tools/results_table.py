@@ -234,12 +234,16 @@ def schematic_rst(arguments, values):
     schematic, owner = merged(arguments.schematic)
     body = []
     for row in rows_of_limits():
-        if not any((row["name"], corner) in schematic for corner in CORNERS):
+        # A run given --corner judges every row at those corners, so figures
+        # outside a row's own corners are left out.
+        judged = corners_of(row)
+        schematic = {key: value for key, value in schematic.items() if key[0] != row["name"] or key[1] in judged}
+        if not any((row["name"], corner) in schematic for corner in judged):
             continue
         pairs = []
         for drawn, plain in zip(cells(row, values), cells(row, schematic)):
             pairs.append(f"{plain} / {drawn}" if drawn or plain else "")
-        runs = sorted({label(owner[row["name"], corner]) for corner in CORNERS if (row["name"], corner) in owner})
+        runs = sorted({label(owner[row["name"], corner]) for corner in judged if (row["name"], corner) in owner})
         body.append([row["name"], limit(row), *pairs, ", ".join(f"``{run}``" for run in runs)])
     if not body:
         raise TableError("the schematic runs hold no row of the specification")
