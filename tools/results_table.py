@@ -256,7 +256,7 @@ def schematic_rst(arguments, values):
 
 def search_rst(arguments):
     """Gain code and range ratio that the convert benches chose, schematic and extracted."""
-    body = []
+    body, used = [], set()
     for bench in ("convert_r1", "convert_r2"):
         for corner in CORNERS:
             entries = [bench, corner]
@@ -264,6 +264,8 @@ def search_rst(arguments):
                                                    if run_folders(plain, bench, corner)), None)]:
                 runs = run_folders(folder, bench, corner) if folder else []
                 figures = printed(runs[0]) if runs else {}
+                if runs and folder != arguments.out:
+                    used.add(folder)
                 if "gain_code" in figures:
                     entries += [f"{int(figures['gain_code']):03b}", f"{figures['gain_ps_per_v']:g}",
                                 f"{figures['range_ratio']:.4f}" if "range_ratio" in figures else ""]
@@ -273,7 +275,7 @@ def search_rst(arguments):
     intro = ("The coarse search of each convert bench chose the gain codes below, with the gain of the "
              "nine-level staircase at that code and the ratio of the range-2 gain to the range-1 gain at "
              f"the same code. Extracted figures come from ``{label(arguments.out)}`` and schematic ones from "
-             + ", ".join(f"``{label(folder)}``" for folder in arguments.schematic) + ".")
+             + (", ".join(f"``{label(folder)}``" for folder in sorted(used)) or "no schematic run") + ".")
     return [intro, ""] + list_table(["Bench", "Corner", "Code (extracted)", "Gain, ps/V", "Ratio",
                                      "Code (schematic)", "Gain, ps/V", "Ratio"], body)
 
