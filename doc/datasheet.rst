@@ -328,9 +328,13 @@ with the code. A unit carries about 5.6 uA at typ.
      - 17.5
      - lowest
 
-The gain at each code and corner is given below.
+The gain at each code and corner is given below, and drawn from the same
+run.
 
 .. include:: tables/gain_codes.rst
+
+.. image:: gain_codes.png
+   :alt: gain against coarse code at the three corners, both ranges
 
 7. Delay trim
 =============
@@ -379,8 +383,7 @@ is listed as missed in the pending list.
 9. Power
 ========
 
-The rows power_r1 and power_r2 (section 5.1) hold the total. The split
-below was measured with a separate ammeter on the supply of each block.
+The rows power_r1 and power_r2 (section 5.1) hold the total.
 
 .. include:: tables/power.rst
 
@@ -415,6 +418,13 @@ with the model's record beside it once the model bench has written it.
 
 .. image:: spectrum_r1.png
    :alt: dt spectrum of the range-1 record at typ
+
+The model bench's own transistor records and the model's dt are drawn
+below against the input, each less the straight line of the transistors,
+with the model's INL over a 1024-level staircase in each range.
+
+.. image:: transfer.png
+   :alt: dt less its straight line and the model's INL against the input
 
 11. Layout
 ==========
