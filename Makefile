@@ -9,7 +9,7 @@ CHECKS  := stress $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: typ test setup pytest checks stress signoff halving coupling codes margin crossings timing cases clean
-.PHONY: schematic schematic-convert schematic-offset schematic-trim power plots results
+.PHONY: schematic schematic-convert schematic-offset schematic-trim power power-corners plots results
 
 # converter at typical
 typ: setup layout
@@ -76,8 +76,14 @@ schematic-trim: schematic-trim-typ schematic-trim-slow_cold schematic-trim-fast_
 schematic-trim-%:
 	signoff sim $(CONFIG) trim_search --schematic --corner $* --out build/schematic/trim_$* -j $(JOBS)
 
+# The corners run at the codes that convert_r1 picked on the extracted core
+# in the clean-clone CI run of 37f9fbf (101 at slow_cold, 000 at fast_hot).
 power: layout
 	signoff sim $(CONFIG) power --corner typ --out build/power
+
+power-corners: layout
+	signoff sim $(CONFIG) power --corner slow_cold -D power_code=5 --out build/power_slow_cold
+	signoff sim $(CONFIG) power --corner fast_hot -D power_code=0 --out build/power_fast_hot
 
 # Datasheet tables and plots from one signoff run and the runs above. The
 # results target also rewrites the README's table from the same run.
@@ -86,7 +92,7 @@ SIGNOFF_NAME   ?= the sign-off run
 SCHEMATIC_RUNS ?= build/schematic/convert build/schematic/offset $(foreach corner,typ slow_cold fast_hot,build/schematic/trim_$(corner))
 CROSSING_RUNS  ?= build/crossings build/trim2/cross
 GAINS_RUN      ?= build/gains
-POWER_RUN      ?= build/power
+POWER_RUN      ?= build/power build/power_slow_cold build/power_fast_hot
 PLOTS_SKIP     ?=
 
 results:

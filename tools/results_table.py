@@ -377,41 +377,61 @@ TIMING = [("ph1_fall_ps", "PH1 falls, S1 opens (sampling instant)", "100 ps"),
           ("pulse_min_ps", "Output pulse width, smallest", "at least 300 ps")]
 
 
-def power_figures(arguments):
-    runs = run_folders(arguments.power, "power", "typ")
-    if not runs:
-        raise TableError(f"{arguments.power}: no power run at typ")
-    figures = printed(runs[0])
-    if "power_mw" not in figures:
-        raise TableError(f"{runs[0]}: the power bench printed no power_mw")
-    return figures, source(arguments.power, "power", "typ")
+def power_figures(folders):
+    """{corner: (figures, source, folder)} of the power runs given."""
+    found = {}
+    for folder in folders:
+        for corner in CORNERS:
+            runs = run_folders(folder, "power", corner)
+            if not runs:
+                continue
+            figures = printed(runs[0])
+            if "power_mw" not in figures:
+                raise TableError(f"{runs[0]}: the power bench printed no power_mw")
+            command = (runs[0] / "command.log.cmd").read_text() if (runs[0] / "command.log.cmd").is_file() else ""
+            if code := re.search(r"--gain-code (\d+)", command):
+                figures["gain_code"] = float(code.group(1))
+            found[corner] = (figures, source(folder, "power", corner), folder)
+    if "typ" not in found:
+        raise TableError(f"{', '.join(map(str, folders))}: no power run at typ")
+    return found
 
 
 def power_rst(arguments):
-    figures, kind = power_figures(arguments)
+    figures, kind, folder = power_figures(arguments.power)["typ"]
     body = []
     for key, name in POWER:
         figure = f"power_{key}_mw" if key else "power_mw"
         if figure not in figures:
-            raise TableError(f"{label(arguments.power)}: the power bench printed no {figure}")
+            raise TableError(f"{label(folder)}: the power bench printed no {figure}")
         body.append([name, f"{figures[figure]:.3f}", f"{100 * figures[figure] / figures['power_mw']:.1f}"])
     intro = ("The supply power splits over the blocks as below, at typ and 400 MS/s with a full-scale "
-             "193.75 MHz sine in range 1 at gain code 000, from a testbench copy of the top cell that feeds "
-             f"each block through its own ammeter (bench power, {kind} core, run folder ``{label(arguments.power)}``).")
+             f"193.75 MHz sine in range 1 at gain code {int(figures.get('gain_code', 0)):03b}, from a testbench "
+             "copy of the top cell that feeds "
+             f"each block through its own ammeter (bench power, {kind} core, run folder ``{label(folder)}``).")
     return [intro, ""] + list_table(["Block", "Power, mW", "Share, %"], body, [50, 25, 25])
 
 
 def timing_rst(arguments):
-    figures, kind = power_figures(arguments)
+    found = power_figures(arguments.power)
+    corners = [corner for corner in CORNERS if corner in found]
     body = []
-    for key, name, budget in TIMING:
-        if key not in figures:
-            raise TableError(f"{label(arguments.power)}: the power bench printed no {key}")
-        body.append([name, f"{figures[key]:.0f} ps", budget])
-    intro = ("The events of one period follow the rising clock edge at the times below, measured at typ "
-             f"over the same 64-cycle record ({kind} core, run folder ``{label(arguments.power)}``). Each time "
-             "is a mean over the record unless the event says otherwise.")
-    return [intro, ""] + list_table(["Event", "Measured (typ)", "Planned"], body, [50, 20, 30])
+    for key, name, plan in TIMING:
+        entries = []
+        for corner in corners:
+            figures, _, folder = found[corner]
+            if key not in figures:
+                raise TableError(f"{label(folder)}: the power bench printed no {key}")
+            entries.append(f"{figures[key]:.0f}")
+        body.append([name, *entries, plan])
+    runs = ", ".join(f"{corner} in ``{label(found[corner][2])}`` at gain code {int(found[corner][0].get('gain_code', 0)):03b}"
+                     if "gain_code" in found[corner][0] else f"{corner} in ``{label(found[corner][2])}``"
+                     for corner in corners)
+    kinds = ", ".join(sorted({found[corner][1] for corner in corners}))
+    intro = ("The events of one period follow the rising clock edge at the times below, in ps, measured over "
+             f"the 64-cycle record of the power bench with a full-scale sine in range 1 ({kinds} core, {runs}). "
+             "Each time is a mean over the record unless the event says otherwise.")
+    return [intro, ""] + list_table(["Event", *corners, "Planned"], body)
 
 
 MODEL = [("thd_r1_db", "THD of the model, range 1", "dB"), ("thd_r2_db", "THD of the model, range 2", "dB"),
@@ -501,8 +521,8 @@ def write_rst(arguments):
     write(directory, "gain_codes.rst", banner(arguments, [arguments.gains] if arguments.gains else [])
           + gains_rst(arguments))
     if arguments.power:
-        write(directory, "power.rst", banner(arguments, [arguments.power]) + power_rst(arguments))
-        write(directory, "timing.rst", banner(arguments, [arguments.power]) + timing_rst(arguments))
+        write(directory, "power.rst", banner(arguments, arguments.power[:1]) + power_rst(arguments))
+        write(directory, "timing.rst", banner(arguments, arguments.power) + timing_rst(arguments))
 
 
 def main():
@@ -514,7 +534,7 @@ def main():
     parser.add_argument("--schematic", nargs="*", default=[], help="schematic runs (signoff sim --schematic)")
     parser.add_argument("--crossings", nargs="*", default=[], help="runs at the crossing corners")
     parser.add_argument("--gains", help="the gain-code run (make gains)")
-    parser.add_argument("--power", help="the power run (make power)")
+    parser.add_argument("--power", nargs="*", default=[], help="power runs, typ first (make power, make power-corners)")
     parser.add_argument("--core", help="the signoff run of the drawn core (default: beside --out)")
     parser.add_argument("--stress", help="the stress run (default: build/stress of the same tree)")
     arguments = parser.parse_args()
