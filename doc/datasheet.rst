@@ -370,12 +370,15 @@ output falls, which holds X near 0.6 V for the rest of PH2.
 .. include:: tables/timing.rst
 
 The planned column holds the times of the timing plan at typ and its
-limits over the corners. Two events miss their plan on the extracted core
-at typ. The S1 gate falls a little slower than planned, and the latest
-output edge of a full-scale record comes much later than planned, so its
-margin to the fall of PH2 is short of 250 ps even at the code that the
-search picks. The output edges still come inside PH2 in every cycle of the
-record. The settling of the charge sharing is not measured by this
+limits over the corners. The corners run at the codes that the coarse
+search picked there. Two events miss their plan on the extracted core. The
+S1 gate falls slower than planned, and the latest output edge of a
+full-scale record comes much later than planned, so its margin to the fall
+of PH2 is short of 250 ps even at the codes that the search picks. At
+slow_cold every output edge of the record comes after PH2 has fallen. The
+convert benches still count every cycle there as a conversion, because a
+conversion asks only that each output rises once and falls again within
+its period. The settling of the charge sharing is not measured by this
 testbench. The latest edge at the extremes of code and input (gain code
 000, trim 11111, most negative input) is measured by ``make margin`` and
 is listed as missed in the pending list.
