@@ -341,7 +341,7 @@ run.
 
 The trim of each half is a binary bank of MIM units on the trim node,
 charged by a current starved from its own bias leg (``ip/trim.sp``). Each
-unit is two minimum MIMs in series, so the step is
+unit is two minimum MIMs in series. The step between adjacent codes is
 
 ::
 
