@@ -9,6 +9,7 @@ CHECKS  := stress $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: typ test setup pytest checks stress signoff halving coupling codes gains thd500 margin crossings timing cases clean
+.PHONY: schematic schematic-convert schematic-offset schematic-trim power power-corners plots results
 
 # converter at typical
 typ: setup layout
@@ -59,6 +60,55 @@ thd500: layout
 
 margin: layout
 	signoff sim $(CONFIG) margin --corner typ,slow_cold,fast_hot --out build/margin -j 3
+
+# datasheet runs, outside CI
+SHEET_CORNERS := typ,slow_cold,fast_hot
+JOBS          ?= 3
+
+# A run given --corner judges every row there, so the power rows, which the
+# specification states at typ, miss at fast_hot and signoff sim exits 1.
+# Run make -k schematic to go on to the mismatch runs.
+schematic: schematic-convert schematic-offset schematic-trim
+
+schematic-convert:
+	signoff sim $(CONFIG) convert_r1 convert_r2 trim_range startup --schematic --corner $(SHEET_CORNERS) --out build/schematic/convert -j $(JOBS)
+
+schematic-offset:
+	signoff sim $(CONFIG) offset --schematic --out build/schematic/offset -j $(JOBS)
+
+# one folder a corner, so that the corners can run side by side (make -j 3 schematic-trim JOBS=1)
+schematic-trim: schematic-trim-typ schematic-trim-slow_cold schematic-trim-fast_hot
+
+schematic-trim-%:
+	signoff sim $(CONFIG) trim_search --schematic --corner $* --out build/schematic/trim_$* -j $(JOBS)
+
+# The corners run at the codes that convert_r1 picked on the extracted core
+# in the clean-clone CI run of 37f9fbf (101 at slow_cold, 000 at fast_hot).
+power: layout
+	signoff sim $(CONFIG) power --corner typ --out build/power
+
+power-corners: layout
+	signoff sim $(CONFIG) power --corner slow_cold -D power_code=5 --out build/power_slow_cold
+	signoff sim $(CONFIG) power --corner fast_hot -D power_code=0 --out build/power_fast_hot
+
+# Datasheet tables and plots from one signoff run and the runs above. The
+# results target also rewrites the README's table from the same run.
+SIGNOFF_RUN    ?= build/signoff/lazyslope
+SIGNOFF_NAME   ?= the sign-off run
+SCHEMATIC_RUNS ?= build/schematic/convert build/schematic/offset $(foreach corner,typ slow_cold fast_hot,build/schematic/trim_$(corner))
+CROSSING_RUNS  ?= build/crossings build/trim2/cross
+GAINS_RUN      ?= build/gains
+POWER_RUN      ?= build/power build/power_slow_cold build/power_fast_hot
+PLOTS_SKIP     ?=
+
+results:
+	$(PYTHON) tools/results_table.py --out $(SIGNOFF_RUN) --name "$(SIGNOFF_NAME)" --readme README.md \
+	  --rst doc/tables --schematic $(SCHEMATIC_RUNS) --crossings $(CROSSING_RUNS) \
+	  --gains $(GAINS_RUN) --power $(POWER_RUN)
+
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib numpy
+	$(PYTHON) tools/plots.py --run $(SIGNOFF_RUN) --gains $(GAINS_RUN) $(addprefix --skip ,$(PLOTS_SKIP))
 
 timing:
 	$(PYTHON) tools/bench_times.py
