@@ -73,11 +73,13 @@ class Stimulus:
 
 
 def deck(path, volts, stimulus, range_number, gain_code=4, trim_code=16, saves=(),
-         supply_ramp=None, header=None, netlist=None):
+         supply_ramp=None, header=None, netlist=None, harness="harness", ports=(), library=(), extra=()):
     """Write the converter testbench. Code and range pins are DC sources that alter can change.
 
     The header (models, temperature) and the netlist of the leaf cells are
-    signoff's unless given. saves=None keeps every node.
+    signoff's unless given. saves=None keeps every node. A probe harness
+    takes its extra ports, the files that define it (library) and more
+    bench lines (extra).
     """
     header = header or corner()["header"]
     netlist = netlist or corner()["netlist"]
@@ -90,7 +92,7 @@ def deck(path, volts, stimulus, range_number, gain_code=4, trim_code=16, saves=(
     if stimulus.sine_amplitude:
         sine = f"sin(0 {{sign}}{stimulus.sine_amplitude / 2:.6f} {stimulus.sine_frequency:.8e} {stimulus.sine_start + EDGE:.6e})"
     lines = ["* lazyslope converter testbench", f".include {header}", f".include {netlist}"]
-    lines += [f".include {path}" for path in levels(netlist)]
+    lines += [f".include {path}" for path in [*levels(netlist), *library]]
     lines += [
         "",
         f"vdd    vdd   0  {supply}",
@@ -104,7 +106,9 @@ def deck(path, volts, stimulus, range_number, gain_code=4, trim_code=16, saves=(
     ]
     lines += [f"{name:<7}{name[1:]:<6} 0  dc {value:g}" for name, value in pins.items()]
     lines += [
-        "xbench vdd 0 inps inns clks range gain2 gain1 gain0 trim4 trim3 trim2 trim1 trim0 outp outn harness",
+        "xbench vdd 0 inps inns clks range gain2 gain1 gain0 trim4 trim3 trim2 trim1 trim0 outp outn "
+        + "".join(f"{port} " for port in ports) + harness,
+        *extra,
         "", "" if saves is None else f".save v(outp) v(outn) i(vdd) {' '.join(saves)}", ".end", ""]
     Path(path).write_text("\n".join(lines))
     return Path(path)

@@ -1,0 +1,507 @@
+# ----------------------------------------------------------------------
+# blocks.py   block runs that give the model its curves
+# ----------------------------------------------------------------------
+"""Each block run simulates the converter testbench with both cores
+replaced by a copy of the simulated vtc_core subcircuit (the extraction
+when the core is drawn) that brings its nets x, y and a out as ports. The
+copy keeps every extracted capacitance and device on those nets, so a run
+sees the loads of the converter. Its VB pin can be tied to VDD, which
+turns the source units off."""
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, model, search, testbench
+from .ngspice import Ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+PERIOD = 2.5e-9
+LEAD = search.LEAD
+PHASE = "v(xbench.xdut.ph2)"
+HALVES = {"p": 1.0, "n": -1.0}
+PROBES = ["xp", "yp", "ap", "xn", "yn", "an"]
+
+# Reference level at X. It sits below the sensing inverter's trip point
+# (0.53 to 0.59 V) at every corner, so the chain run starts below the
+# region where the inverter's output moves.
+VREF = 0.45
+
+# instants in a cycle, after CLK rises
+SAMPLED_AT = 0.17e-9           # A, after S1 opens and before S2 closes
+HELD_AT = 1.0e-9               # X, charge sharing settled, before PH2 falls
+TEST_ON = 0.35e-9              # test current into X
+TEST_OFF = 1.35e-9
+TEST_EDGE = 20e-12
+TEST_CURRENT = 100e-6
+CHAIN_AT = 0.6e-9              # forced X passes VREF
+CHAIN_TOP = 0.8
+CHAIN_HOLD = 1.4e-9
+
+STAIRCASE = 17                 # static levels, 4% past full scale on each side
+OVERRANGE = 1.04
+SLOPES = np.array([0.45, 0.6, 0.75, 0.9, 1.05]) * 1e9
+HELD_STEP = 10e-12
+SETTLE = 40e-12                # test current edge settled
+GRID = 5e-3                    # volts between points of a ramp curve
+RELEASE_SKIP = 30e-12          # charge curves start after the fastest part of charge sharing
+
+
+class BlockError(Exception):
+    """A block run that cannot give its curve."""
+
+
+# ----------------------------------------------------------------------
+# probe copies of the core, the top cell and the harness
+# ----------------------------------------------------------------------
+
+def joined(path):
+    return re.sub(r"\n\+", " ", Path(path).read_text(errors="replace"))
+
+
+def core_source(netlist):
+    """Text of the vtc_core subcircuit that the simulation uses."""
+    for path in (netlist, ROOT / "ip" / "vtc_core.sp"):
+        found = re.search(r"^[ \t]*\.subckt[ \t]+vtc_core[ \t][^\n]*\n.*?^[ \t]*\.ends\b[^\n]*", joined(path),
+                          re.I | re.M | re.S)
+        if found:
+            return found.group(0)
+    raise BlockError("no vtc_core subcircuit in the netlist or in ip/vtc_core.sp")
+
+
+def probe_core(netlist):
+    header, body = core_source(netlist).split("\n", 1)
+    for net in ("x", "y", "a"):
+        if not re.search(rf"\s{net}\s", body.lower()):
+            raise BlockError(f"the vtc_core subcircuit has no net {net}")
+    ports = header.split()[2:]
+    return "\n".join([f".subckt vtc_core_probe {' '.join(ports)} x y a", body])
+
+
+def probe_top():
+    lines, seen = [], set()
+    for line in joined(ROOT / "ip" / "lazyslope.sp").splitlines():
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if first == ".subckt":
+            line = line.replace(" lazyslope ", " lazyslope_probe ", 1) + " XP YP AP XN YN AN VBPIN VBNIN vbp vbn"
+        elif first == ".ends":
+            line = ".ends lazyslope_probe"
+        elif first in ("xcp", "xcn"):
+            half = first[2].upper()
+            words[8] = f"VB{half}IN"
+            line = " ".join(words[:-1] + [f"X{half}", f"Y{half}", f"A{half}", "vtc_core_probe"])
+        seen.add(first)
+        lines.append(line)
+    if not {".subckt", "xcp", "xcn"} <= seen:
+        raise BlockError("ip/lazyslope.sp has no XCP and XCN cores")
+    return "\n".join(lines)
+
+
+def probe_harness():
+    lines = []
+    for line in joined(ROOT / "benches" / "harness.sp").splitlines():
+        words = line.split()
+        first = words[0].lower() if words else ""
+        extra = " XP YP AP XN YN AN VBPIN VBNIN VBP VBN"
+        if first == ".subckt":
+            line = line.replace(" harness ", " harness_probe ", 1) + extra
+        elif first == ".ends":
+            line = ".ends harness_probe"
+        elif first == "xdut":
+            line = " ".join(words[:-1]) + extra + " lazyslope_probe"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def probe_library(netlist, path):
+    Path(path).write_text("* probe copies of the core and its levels\n"
+                          + "\n\n".join([probe_core(netlist), probe_top(), probe_harness()]) + "\n")
+    return Path(path)
+
+
+# ----------------------------------------------------------------------
+# running one block deck
+# ----------------------------------------------------------------------
+
+@dataclass
+class Run:
+    name: str
+    waves: dict
+    seconds: float
+    iterations: int
+
+
+def statistics(log):
+    text = Path(log).read_text(errors="replace")
+    seconds = re.findall(r"^Total analysis time \(seconds\) = ([0-9.e+-]+)", text, re.M)
+    iterations = re.findall(r"^Total iterations = (\d+)", text, re.M)
+    if not seconds or not iterations:
+        raise BlockError(f"{log}: no run statistics")
+    return float(seconds[-1]), int(iterations[-1])
+
+
+def simulate(at, name, stimulus, range_number, source_on, saves, spans, extra=(), gain_code=0):
+    """One transient through spans [(stop, step, bounded)], every node in saves written."""
+    folder = at["folder"]
+    library = probe_library(at["netlist"], folder / f"{name}_probe.sp")
+    bias = ["vbp", "vbn"] if source_on else ["vdd", "vdd"]
+    deck = testbench.deck(folder / f"{name}.sp", at["vdd"], stimulus, range_number, gain_code=gain_code,
+                          saves=saves, harness="harness_probe", ports=[*PROBES, *bias, "vbp", "vbn"],
+                          library=[library], extra=extra)
+    simulator = Ngspice(deck, folder / f"{name}.log")
+    end = spans[-1][0]
+    for stop, step, bounded in spans:
+        simulator.run_until(stop, step, end, bounded)
+    waves = simulator.waves(folder / f"{name}.txt", ["v(outp)", "v(outn)", *saves], end=end * 0.999)
+    simulator.close()
+    return Run(name, waves, *statistics(folder / f"{name}.log"))
+
+
+def pulses(windows, value):
+    points = [(0.0, 0.0)]
+    for start, stop in windows:
+        points += [(start, 0.0), (start + TEST_EDGE, value), (stop, value), (stop + TEST_EDGE, 0.0)]
+    return " ".join(f"{time:.6e} {level:.6g}" for time, level in points)
+
+
+def staircase_levels(span):
+    return OVERRANGE * span / 2 * np.linspace(-1, 1, STAIRCASE)
+
+
+# ----------------------------------------------------------------------
+# held values, Ceq and the dynamic sampling record (source off)
+# ----------------------------------------------------------------------
+
+def held_layout(span):
+    """Cycles of the held run: staircase, test-current cycles, sine record."""
+    stairs = [(LEAD + 1 + index, volts) for index, volts in enumerate(staircase_levels(span))]
+    tests = [(stairs[-1][0] + 1 + index, volts) for index, volts in enumerate((-span / 2, 0.0, span / 2))]
+    first = tests[-1][0] + 2
+    return stairs, tests, first
+
+
+def run_held(at, range_number, step=HELD_STEP):
+    span = testbench.RANGES[range_number]["span"]
+    stairs, tests, first = held_layout(span)
+    stimulus = testbench.Stimulus(PERIOD, stairs + tests, sine_amplitude=span / 2,
+                                  sine_frequency=model.SIGNAL_BIN / model.RECORD / PERIOD,
+                                  sine_start=(first - 1.32) * PERIOD)
+    end = (first + model.RECORD) * PERIOD
+    windows = [(cycle * PERIOD + TEST_ON, cycle * PERIOD + TEST_OFF) for cycle, _ in tests]
+    extra = [f"ixp 0 xp pwl({pulses(windows, TEST_CURRENT)})", f"ixn 0 xn pwl({pulses(windows, TEST_CURRENT)})"]
+    run = simulate(at, f"held_r{range_number}", stimulus, range_number, False,
+                   ["v(xp)", "v(xn)", "v(ap)", "v(an)", PHASE], [(LEAD * PERIOD, step, False), (end, step, True)],
+                   extra)
+    return run, stairs, tests, first
+
+
+def read_at(waves, name, cycles, instant):
+    return np.interp(np.asarray(cycles) * PERIOD + instant, waves["time"], waves[name])
+
+
+def half_inputs(sign, differential):
+    return model.COMMON_MODE + sign * np.asarray(differential, float) / 2
+
+
+def held_curve(name, inputs, values):
+    order = np.argsort(inputs)
+    return model.Curve.checked(name, np.asarray(inputs)[order], np.asarray(values)[order])
+
+
+def ceq_curve(name, time, volts, start, stop, current):
+    """Ceq against V from X charged by a known current over [start, stop]."""
+    inside = (time >= start + SETTLE) & (time <= stop - SETTLE / 4)
+    t, x = time[inside], volts[inside]
+    if t.size < 10:
+        raise BlockError(f"{name}: the test current window holds {t.size} time points")
+    rising = np.nonzero(np.diff(x) > 0)[0]
+    if rising.size < t.size * 0.9:
+        raise BlockError(f"{name}: X does not rise under the test current")
+    keep = np.concatenate([[True], np.diff(np.maximum.accumulate(x)) > 0])
+    t, x = t[keep], x[keep]
+    top = min(x[-1], VREF + 0.06)
+    grid = np.arange(np.ceil(x[0] / GRID) * GRID, top, GRID)
+    if grid.size < 3 or grid[-1] < VREF:
+        raise BlockError(f"{name}: X runs from {x[0]:.3f} to {x[-1]:.3f} V, short of Vref {VREF} V")
+    crossed = np.interp(grid, x, t)
+    return model.Curve.checked(name, (grid[1:] + grid[:-1]) / 2, current * np.diff(crossed) / np.diff(grid),
+                               positive=True)
+
+
+def ceq_family(name, run, tests, sign):
+    waves, node = run.waves, f"v(x{'p' if sign > 0 else 'n'})"
+    curves = {}
+    for cycle, volts in tests:
+        start = cycle * PERIOD + TEST_ON + TEST_EDGE
+        curves[float(half_inputs(sign, volts))] = ceq_curve(f"{name} at {cycle}", waves["time"], waves[node],
+                                                            start, cycle * PERIOD + TEST_OFF, TEST_CURRENT)
+    levels = sorted(curves)
+    return model.Family.checked(name, levels, [curves[level] for level in levels])
+
+
+# ----------------------------------------------------------------------
+# the ramp in operation (source on)
+# ----------------------------------------------------------------------
+
+def run_ramp(at, range_number, step):
+    span = testbench.RANGES[range_number]["span"]
+    stairs, _, _ = held_layout(span)
+    end = (stairs[-1][0] + 1) * PERIOD
+    run = simulate(at, f"ramp_r{range_number}", testbench.Stimulus(PERIOD, stairs), range_number, True,
+                   ["v(xp)", "v(xn)", PHASE], [(LEAD * PERIOD, step, False), (end, step, True)])
+    return run, stairs
+
+
+def releases(waves, cycles, volts):
+    edges = measure.cycle_edges(waves["time"], waves[PHASE], volts / 2, np.asarray(cycles) * PERIOD, PERIOD)
+    if any(len(rises) != 1 for rises, _ in edges):
+        raise BlockError("PH2 does not rise once in every cycle")
+    return np.array([rises[0] for rises, _ in edges])
+
+
+def charge_curve(name, ceq, level, on, off, release, cycle_on, cycle_off):
+    """Charge that the source delivered into X against the time since
+    release: the X of the source-on run less that of the source-off run,
+    both of one input level, through the charge of Ceq(V)."""
+    time_on, x_on = on
+    time_off, x_off = off
+    since = np.arange(RELEASE_SKIP, PERIOD * 0.5, 2e-12)
+    upper = np.interp(cycle_on * PERIOD + (release - cycle_on * PERIOD) + since, time_on, x_on)
+    lower = np.interp(cycle_off * PERIOD + (release - cycle_on * PERIOD) + since, time_off, x_off)
+    reached = np.nonzero(upper >= VREF + 0.03)[0]
+    if reached.size == 0:
+        raise BlockError(f"{name}: X stays under {VREF + 0.03:.2f} V in its ramp")
+    since, upper, lower = since[:reached[0] + 1], upper[:reached[0] + 1], lower[:reached[0] + 1]
+    volts = np.linspace(0.0, 1.0, 1001)
+    capacitance = ceq(volts[None, :], np.array([level]))[0]
+    stored = np.concatenate([[0.0], np.cumsum((capacitance[1:] + capacitance[:-1]) / 2 * np.diff(volts))])
+    charge = np.interp(upper, volts, stored) - np.interp(lower, volts, stored)
+    if np.any(np.diff(charge) < -1e-3 * charge[-1]):
+        raise BlockError(f"{name}: the source charge falls during the ramp")
+    charge = np.maximum.accumulate(charge)
+    keep = np.concatenate([[True], np.diff(charge) > 0])
+    return model.Curve.checked(name, np.concatenate([[0.0], since[keep]]), np.concatenate([[0.0], charge[keep]]))
+
+
+def charge_family(name, ceq, sign, ramp, held, stairs, volts):
+    half = "p" if sign > 0 else "n"
+    cycles = [cycle for cycle, _ in stairs]
+    released = releases(ramp.waves, cycles, volts)
+    curves = {}
+    for (cycle, level), release in zip(stairs, released):
+        u = float(half_inputs(sign, level))
+        curves[u] = charge_curve(f"{name} at {u:.3f} V", ceq, u,
+                                 (ramp.waves["time"], ramp.waves[f"v(x{half})"]),
+                                 (held.waves["time"], held.waves[f"v(x{half})"]), release, cycle, cycle)
+    levels = sorted(curves)
+    return model.Family.checked(name, levels, [curves[level] for level in levels])
+
+
+def crossings_by_half(waves, cycles, volts):
+    """Output edge of each half after the PH2 edge of its cycle, and dt."""
+    released = releases(waves, cycles, volts)
+    times = {}
+    for half, output in (("p", "v(outp)"), ("n", "v(outn)")):
+        edges = measure.cycle_edges(waves["time"], waves[output], volts / 2, np.asarray(cycles) * PERIOD, PERIOD)
+        if any(len(rises) == 0 for rises, _ in edges):
+            raise BlockError(f"{output} does not rise in every cycle")
+        times[half] = np.array([rises[0] for rises, _ in edges]) - released
+    return times
+
+
+# ----------------------------------------------------------------------
+# sensing chain against the slope at X (X forced)
+# ----------------------------------------------------------------------
+
+def run_chain(at, range_number, step):
+    cycles = [LEAD + 1 + index for index in range(SLOPES.size)]
+    points = [(0.0, 0.0)]
+    for cycle, slope in zip(cycles, SLOPES):
+        passing = cycle * PERIOD + CHAIN_AT
+        top = min(passing + (CHAIN_TOP - VREF) / slope, cycle * PERIOD + CHAIN_HOLD)
+        points += [(passing - VREF / slope, 0.0), (top, VREF + (top - passing) * slope),
+                   (cycle * PERIOD + CHAIN_HOLD + 0.05e-9, VREF + (top - passing) * slope),
+                   (cycle * PERIOD + CHAIN_HOLD + 0.1e-9, 0.0)]
+    forced = " ".join(f"{time:.6e} {level:.6f}" for time, level in points)
+    end = (cycles[-1] + 1) * PERIOD
+    run = simulate(at, f"chain_r{range_number}", testbench.Stimulus(PERIOD), range_number, True, [PHASE, *CHAIN_NODES],
+                   [(LEAD * PERIOD, step, False), (end, step, True)],
+                   [f"vxp xp 0 pwl({forced})", f"vxn xn 0 pwl({forced})"])
+    return run, cycles
+
+
+CHAIN_NODES = ["v(xbench.xdut.sp)", "v(xbench.xdut.tp)", "v(xbench.xdut.sn)", "v(xbench.xdut.tn)"]
+
+
+def trim_timing(run, cycles, volts, half, level):
+    """Mean time from S falling to the output edge, and the slope of the
+    trim node where it passes level, over the chain run's cycles."""
+    time, output = run.waves["time"], run.waves[f"v(out{half})"]
+    sense, node = run.waves[f"v(xbench.xdut.s{half})"], run.waves[f"v(xbench.xdut.t{half})"]
+    starts = np.asarray(cycles) * PERIOD
+    falls = measure.cycle_edges(time, sense, volts / 2, starts, PERIOD)
+    rises = measure.cycle_edges(time, output, volts / 2, starts, PERIOD)
+    passes = measure.cycle_edges(time, node, level, starts, PERIOD)
+    windows, slopes = [], []
+    for (_, fall), (rise, _), (passing, _) in zip(falls, rises, passes):
+        if len(fall) == 0 or len(rise) == 0 or len(passing) == 0:
+            raise BlockError(f"the {half} trim has no edge in a cycle of the chain run")
+        windows.append(rise[0] - fall[0])
+        around = np.interp([passing[0] - 2e-12, passing[0] + 2e-12], time, node)
+        slopes.append((around[1] - around[0]) / 4e-12)
+    return float(np.mean(windows)), float(np.mean(slopes))
+
+
+def chain_curves(run, cycles, volts):
+    curves = {}
+    for half, output in (("p", "v(outp)"), ("n", "v(outn)")):
+        edges = measure.cycle_edges(run.waves["time"], run.waves[output], volts / 2,
+                                    np.asarray(cycles) * PERIOD, PERIOD)
+        if any(len(rises) != 1 for rises, _ in edges):
+            raise BlockError(f"{output} does not rise once in every cycle of the chain run")
+        delays = np.array([rises[0] for rises, _ in edges]) - (np.asarray(cycles) * PERIOD + CHAIN_AT)
+        curves[half] = model.Curve.checked(f"chain {half}", SLOPES, delays)
+    return curves
+
+
+# ----------------------------------------------------------------------
+# capacitances and noise at fixed states (.noise, sparse solver)
+# ----------------------------------------------------------------------
+
+NOISE_SWEEP = "dec 10 1e5 1e11"
+PROBE_FREQUENCY = 1e9
+RAMP_HOLD = 0.3                 # X held mid-ramp for the source noise
+QUIET = 10                      # ohm, noiseless, holds a node for its current noise
+
+
+def inner(netlist, core, block, node):
+    """An inner node of the core as the simulated netlist names it (flat when extracted)."""
+    separator = "." if "bootswitch" in testbench.defined(netlist) else "_"
+    return f"{core}.{block}{separator}{node}"
+
+
+def noise_deck(at, range_number, path, library):
+    volts = at["vdd"]
+    pin = testbench.RANGES[range_number]["pin"] * volts
+    lines = ["* lazyslope capacitance and noise blocks", f".include {at['header']}", f".include {at['netlist']}"]
+    lines += [f".include {item}" for item in [*testbench.levels(at["netlist"]), library]]
+    lines += [
+        "",
+        f"vdd     vdd    0  dc {volts}",
+        "iibias  vdd    ibias  20u",
+        "xbg     vdd 0 ibias vbp vbn vtp vtn biasgen",
+        f"vrange  range  0  dc {pin}",
+        "vgain   gain   0  dc 0",
+        "vin     ins    0  dc 0.6",
+        "rin     ins    in  50",
+        "",
+        "* hold state, source off: capacitances of A, X and Y",
+        "vhph1   hph1   0  dc 0",
+        f"vhph1b  hph1b  0  dc {volts}",
+        "vhph2   hph2   0  dc 0",
+        f"vhph2b  hph2b  0  dc {volts}",
+        "xcap    vdd 0 in hph1 hph1b hph2 hph2b vdd range gain gain gain cs cx cy ca vtc_core_probe",
+        "iaa     0  ca  dc 0 ac 0",
+        "iax     0  cx  dc 0 ac 0",
+        "iay     0  cy  dc 0 ac 0",
+        "",
+        "* ramp state, source on, X held through a noiseless resistor",
+        "vrph1   rph1   0  dc 0",
+        f"vrph1b  rph1b  0  dc {volts}",
+        f"vrph2   rph2   0  dc {volts}",
+        "vrph2b  rph2b  0  dc 0",
+        "xramp   vdd 0 in rph1 rph1b rph2 rph2b vbp range gain gain gain rs rx ry ra vtc_core_probe",
+        f"vhold   hold   0  dc {RAMP_HOLD}",
+        f"rhold   hold   rx  {QUIET} noisy=0",
+        "",
+        "* trim at 10000 in its conversion state, and the buffer",
+        "vsdrive sdrive 0  dc 0",
+        f"xtrim   vdd 0 sdrive tp vtp vdd 0 0 0 0 trim",
+        "vtrip   trip   0  dc 0.6",
+        f"rtrip   trip   tp  {QUIET} noisy=0",
+        "xbuf    vdd 0 tp bout outbuf",
+        "xloadf  qp qbp bout 0 vdd vdd 0 sg13g2_dfrbp_1",
+        "xloadi  yp bout vdd 0 sg13g2_inv_4",
+        ".end", ""]
+    Path(path).write_text("\n".join(lines))
+    return Path(path)
+
+
+def printed(output, name):
+    found = re.search(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", output, re.M)
+    if not found:
+        raise BlockError(f"ngspice printed no {name}")
+    return float(found.group(1))
+
+
+def crossing_of(sweep, values, level):
+    above = values >= level
+    change = np.nonzero(above[:-1] != above[1:])[0]
+    if change.size == 0:
+        raise BlockError(f"the sweep never crosses {level:.3f} V")
+    index = change[0]
+    return float(sweep[index] + (level - values[index]) * (sweep[index + 1] - sweep[index])
+                 / (values[index + 1] - values[index]))
+
+
+def run_noise(at, range_number):
+    folder, volts = at["folder"], at["vdd"]
+    name = f"noise_r{range_number}"
+    library = probe_library(at["netlist"], folder / f"{name}_probe.sp")
+    simulator = Ngspice(noise_deck(at, range_number, folder / f"{name}.sp", library), folder / f"{name}.log")
+    simulator.command("option sparse")
+    result = {}
+
+    # capacitance matrix of A, X and Y from one AC point
+    impedance = np.zeros((3, 3), complex)
+    for column, source in enumerate(("iaa", "iax", "iay")):
+        for other in ("iaa", "iax", "iay"):
+            simulator.command(f"alter @{other}[acmag] = {1 if other == source else 0}")
+        simulator.command(f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}")
+        for row, node in enumerate(("ca", "cx", "cy")):
+            output = simulator.command(f"print real(v({node})) imag(v({node}))")
+            impedance[row, column] = printed(output, f"real(v({node}))") + 1j * printed(output, f"imag(v({node}))")
+    for other in ("iaa", "iax", "iay"):
+        simulator.command(f"alter @{other}[acmag] = 0")
+    result["capacitance"] = np.linalg.inv(impedance).imag / (2 * np.pi * PROBE_FREQUENCY)
+
+    def spectrum(output, source, label):
+        simulator.command(f"noise v({output}) {source} {NOISE_SWEEP}")
+        simulator.command(f"wrdata {folder / label}.txt onoise_spectrum inoise_spectrum")
+        waves = measure.read_waves(folder / f"{label}.txt", ["onoise_spectrum", "inoise_spectrum"])
+        return waves["time"], waves["onoise_spectrum"], waves["inoise_spectrum"]
+
+    def sweep(source, low, high, node, label):
+        simulator.command(f"dc {source} {low} {high} 0.002")
+        simulator.command(f"wrdata {folder / label}.txt v({node})")
+        waves = measure.read_waves(folder / f"{label}.txt", [f"v({node})"])
+        return waves["time"], waves[f"v({node})"]
+
+    # source current noise, X held mid-ramp
+    frequency, onoise, _ = spectrum("rx", "vhold", f"{name}_source")
+    result["frequency"] = frequency
+    result["source"] = (onoise / QUIET) ** 2
+
+    # sensing inverter at its trip point
+    first = inner(at["netlist"], "xramp", "xsen", "sx")
+    held, stage = sweep("vhold", 0.3, 0.8, first, f"{name}_sense_dc")
+    result["sense_trip"] = crossing_of(held, stage, volts / 2)
+    simulator.command(f"alter vhold dc = {result['sense_trip']:.5f}")
+    _, onoise, inoise = spectrum(first, "vhold", f"{name}_sense")
+    result["sense"] = (onoise, inoise)
+    simulator.command(f"alter vhold dc = {RAMP_HOLD}")
+
+    # trim current noise with its trim leg, and the buffer's first stage at its trip point
+    level, stage = sweep("vtrip", 0.2, 1.0, "xbuf.n", f"{name}_buffer_dc")
+    result["buffer_trip"] = crossing_of(level, stage, volts / 2)
+    simulator.command(f"alter vtrip dc = {result['buffer_trip']:.5f}")
+    simulator.command("op")
+    result["trim_current"] = abs(printed(simulator.command("print i(vtrip)"), "i(vtrip)"))
+    _, onoise, _ = spectrum("tp", "vtrip", f"{name}_trim")
+    result["trim"] = (onoise / QUIET) ** 2
+    _, onoise, inoise = spectrum("xbuf.n", "vtrip", f"{name}_buffer")
+    result["buffer"] = (onoise, inoise)
+    simulator.close()
+    return Run(name, result, *statistics(folder / f"{name}.log"))

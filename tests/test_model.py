@@ -1,0 +1,149 @@
+# ----------------------------------------------------------------------
+# test_model.py   converter model against known answers
+# ----------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from lazyslope import blocks, model
+
+CM = model.COMMON_MODE
+VREF = 0.45
+ALPHA = 0.26
+CEQ = 130e-15
+CURRENT = 80e-6
+SPAN = 1.0
+RATE = 400e6
+TIMES = np.arange(model.RECORD) / RATE
+
+
+def half(name, held=None, ceq=None, current=CURRENT, chain=None, delay=(0.0, 0.0)):
+    inputs = np.linspace(0.3, 0.9, 13)
+    held = held or model.Curve.checked("held", inputs, ALPHA * inputs)
+    volts = np.linspace(0.0, 0.8, 161)
+    ceq = ceq or model.Family.checked("ceq", [0.3, 0.9], [model.Curve.checked("c", volts, np.full_like(volts, CEQ))] * 2)
+    since = np.linspace(0.0, 1.2e-9, 241)
+    charge = model.Family.checked("charge", [0.3, 0.9], [model.Curve.checked("q", since, current * since)] * 2)
+    slopes = np.linspace(0.3e9, 1.2e9, 10)
+    chain = chain or model.Curve.checked("chain", slopes, np.full_like(slopes, 150e-12))
+    return model.Half(name, held, ceq, charge, chain, VREF, delay)
+
+
+def converter(**parts):
+    return model.Converter(half("p", **parts), half("n", **parts))
+
+
+def record(item):
+    return item.sine_dt(SPAN / 2, model.SIGNAL_BIN / model.RECORD * RATE, TIMES)
+
+
+# linearity
+def test_ideal_blocks_are_linear():
+    assert model.thd_db(record(converter())) < -100
+
+
+def test_gain_of_ideal_blocks():
+    item = converter()
+    slope = np.polyfit([-0.4, 0.4], item.static_dt(np.array([-0.4, 0.4])), 1)[0]
+    assert slope == pytest.approx(ALPHA * CEQ / CURRENT, rel=1e-6)
+
+
+def test_known_cubic_gives_its_third_harmonic():
+    cubic = 0.3
+    inputs = np.linspace(0.3, 0.9, 601)
+    held = model.Curve.checked("held", inputs, ALPHA * (inputs + cubic * (inputs - CM) ** 3))
+    amplitude = SPAN / 4
+    expected = 20 * np.log10(cubic * amplitude ** 3 / 4 / (amplitude + 3 * cubic * amplitude ** 3 / 4))
+    assert model.thd_db(record(converter(held=held))) == pytest.approx(expected, abs=0.1)
+
+
+def test_even_order_cancels_between_halves():
+    inputs = np.linspace(0.3, 0.9, 601)
+    held = model.Curve.checked("held", inputs, ALPHA * (inputs + 0.5 * (inputs - CM) ** 2))
+    assert model.thd_db(record(converter(held=held))) < -100
+
+
+def test_known_noise_gives_its_snr():
+    noise = 2e-12
+    item = model.Converter(half("p"), half("n"), model.Noise({"p": noise / np.sqrt(2), "n": noise / np.sqrt(2)}))
+    signal = ALPHA * CEQ / CURRENT * SPAN / 2 / np.sqrt(2)
+    expected = 20 * np.log10(signal / noise)
+    assert model.sndr(item, SPAN / 2, RATE) == pytest.approx(expected, abs=0.5)
+
+
+def test_noise_record_is_seeded():
+    item = model.Converter(half("p"), half("n"), model.Noise({"test": 1e-12}))
+    assert model.sndr(item, SPAN / 2, RATE) == model.sndr(item, SPAN / 2, RATE)
+
+
+def test_linearity_of_ideal_blocks():
+    _, _, inl, dnl = model.linearity(converter(), SPAN)
+    assert np.max(np.abs(inl)) < 1e-6 and np.max(np.abs(dnl)) < 1e-6
+
+
+def test_linearity_sees_a_bow():
+    inputs = np.linspace(0.3, 0.9, 601)
+    held = model.Curve.checked("held", inputs, ALPHA * (inputs + 0.3 * (inputs - CM) ** 3))
+    _, _, inl, _ = model.linearity(converter(held=held), SPAN)
+    assert np.max(np.abs(inl)) > 1
+
+
+def test_ideal_term_removes_its_error():
+    inputs = np.linspace(0.3, 0.9, 601)
+    held = model.Curve.checked("held", inputs, ALPHA * (inputs + 0.3 * (inputs - CM) ** 3))
+    bent = half("p", held=held)
+    straight, _ = model.ideal(bent, "alpha", 0.05)
+    item = model.Converter(straight, straight)
+    assert model.thd_db(record(item)) < -100
+
+
+def test_sampling_instant_is_fitted():
+    omega = 2 * np.pi * model.SIGNAL_BIN / model.RECORD * RATE
+    sampler = half("p", delay=(4e-12, 0.0))
+    measured = ALPHA * sampler.sampled(lambda at: CM + SPAN / 4 * np.sin(omega * at), TIMES + 100e-12)
+    fitted, residual = model.fit_instant(sampler.held, measured, 1.0, SPAN / 2, omega, TIMES)
+    assert fitted[0] == pytest.approx(100e-12, abs=0.05e-12)
+    assert fitted[1] == pytest.approx(4e-12, rel=0.02)
+    assert residual < 1e-6
+
+
+# broken curves
+def test_missing_curve_fails():
+    with pytest.raises(model.ModelError, match="two or more points"):
+        model.Curve.checked("held", [], [])
+
+
+def test_garbled_curve_fails():
+    with pytest.raises(model.ModelError, match="nan or inf"):
+        model.Curve.checked("ceq", [0.1, 0.2, 0.3], [1e-13, float("nan"), 1e-13])
+    with pytest.raises(model.ModelError, match="not a numeric curve"):
+        model.Curve.checked("ceq", [0.1, "volts"], [1e-13, 1e-13])
+
+
+def test_unsorted_curve_fails():
+    with pytest.raises(model.ModelError, match="do not increase"):
+        model.Curve.checked("chain", [0.9e9, 0.5e9], [1e-10, 1e-10])
+
+
+def test_family_without_curves_fails():
+    with pytest.raises(model.ModelError, match="input levels"):
+        model.Family.checked("charge", [0.3, 0.9], [])
+
+
+def test_held_value_above_vref_gives_no_figure():
+    inputs = np.linspace(0.3, 0.9, 13)
+    with pytest.raises(model.ModelError, match="above Vref"):
+        record(converter(held=model.Curve.checked("held", inputs, 0.6 * inputs)))
+
+
+def test_ceq_run_short_of_vref_fails():
+    time = np.linspace(0, 1e-9, 500)
+    volts = 0.1 + 0.2e9 * time
+    with pytest.raises(blocks.BlockError, match="short of Vref"):
+        blocks.ceq_curve("ceq", time, volts, 0.0, 1e-9, 100e-6)
+
+
+def test_ceq_of_known_current():
+    time = np.linspace(0, 1e-9, 500)
+    volts = 0.1 + 100e-6 / 125e-15 * time
+    curve = blocks.ceq_curve("ceq", time, volts, 0.0, 1e-9, 100e-6)
+    assert curve.y == pytest.approx(np.full_like(curve.y, 125e-15), rel=1e-6)
