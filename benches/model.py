@@ -164,8 +164,8 @@ def noise_terms(at, half, noise, chain_run, volts):
     ramp = half.ramp_time(middle, start)
     step = 1e-3
     sensitivity = abs(float((half.crossing(middle, start + step) - half.crossing(middle, start - step))[0] / (2 * step)))
-    slope = float(half.slope(middle, ramp)[0])
-    current = float(half.charge.derivative()(ramp[:, None], middle)[0, 0])
+    slope = float(half.slope(middle, start)[0])
+    current = slope * float(half.ceq(np.array([[half.vref]]), middle)[0, 0])
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     terms = {label: volts_rms * sensitivity
              for label, volts_rms in sampled_noise(result["capacitance"], temperature).items()}

@@ -385,7 +385,8 @@ def inner(netlist, core, block, node):
 def noise_deck(at, range_number, path, library):
     volts = at["vdd"]
     pin = testbench.RANGES[range_number]["pin"] * volts
-    lines = ["* lazyslope capacitance and noise blocks", f".include {at['header']}", f".include {at['netlist']}"]
+    lines = ["* lazyslope capacitance and noise blocks", f".include {at['header']}", f".include {at['netlist']}",
+             "* KLU breaks .noise, so this deck takes the sparse solver", ".options sparse"]
     lines += [f".include {item}" for item in [*testbench.levels(at["netlist"]), library]]
     lines += [
         "",
@@ -451,7 +452,6 @@ def run_noise(at, range_number):
     name = f"noise_r{range_number}"
     library = probe_library(at["netlist"], folder / f"{name}_probe.sp")
     simulator = Ngspice(noise_deck(at, range_number, folder / f"{name}.sp", library), folder / f"{name}.log")
-    simulator.command("option sparse")
     result = {}
 
     # capacitance matrix of A, X and Y from one AC point

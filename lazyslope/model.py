@@ -24,6 +24,7 @@ SIGNAL_BIN = 31
 NOISE_RECORD = 4096
 NOISE_BIN = 1985
 SEED = 1
+SECANT = 10e-3
 
 
 class ModelError(Exception):
@@ -128,10 +129,6 @@ class Family:
                 raise ModelError(f"{self.name}: curve {curve.name} does not increase, so it has no inverse")
         return self.mix(np.stack([np.interp(values, curve.y, curve.x) for curve in self.curves]), level)
 
-    def derivative(self):
-        return Family(self.name, self.levels, tuple(Curve(curve.name, curve.x, np.gradient(curve.y, curve.x))
-                                                    for curve in self.curves))
-
     def flat(self, value):
         return Family(self.name, self.levels, tuple(curve.flat(value) for curve in self.curves))
 
@@ -170,31 +167,32 @@ class Half:
     vref: float
     delay: tuple = (0.0, 0.0)
 
-    def needed(self, inputs, starts):
-        """Charge from V0 to Vref through Ceq(V)."""
+    def needed(self, inputs, starts, level=None):
+        """Charge from V0 to level (Vref unless given) through Ceq(V)."""
+        level = self.vref if level is None else level
         if np.any(starts >= self.vref):
             raise ModelError(f"{self.name}: a held value of {starts.max():.3f} V is at or above Vref {self.vref:.3f} V")
         share = np.linspace(0.0, 1.0, POINTS)
-        volts = starts[:, None] + (self.vref - starts)[:, None] * share[None, :]
+        volts = starts[:, None] + (level - starts)[:, None] * share[None, :]
         return np.trapezoid(self.ceq(volts, inputs), volts, axis=1)
 
-    def ramp_time(self, inputs, starts):
-        return self.charge.inverse(self.needed(inputs, starts), inputs)
+    def ramp_time(self, inputs, starts, level=None):
+        return self.charge.inverse(self.needed(inputs, starts, level), inputs)
 
-    def slope(self, inputs, times):
-        current = self.charge.derivative()(times[:, None], inputs)[:, 0]
-        capacitance = self.ceq(np.full((inputs.size, 1), self.vref), inputs)[:, 0]
-        if np.any(current <= 0):
-            raise ModelError(f"{self.name}: the ramp current is not positive at the crossing")
-        return current / capacitance
+    def slope(self, inputs, starts):
+        """Slope at Vref, as a secant over SECANT on either side."""
+        later = self.ramp_time(inputs, starts, self.vref + SECANT)
+        earlier = self.ramp_time(inputs, starts, self.vref - SECANT)
+        if np.any(later <= earlier):
+            raise ModelError(f"{self.name}: the ramp does not rise through Vref")
+        return 2 * SECANT / (later - earlier)
 
     def crossing(self, inputs, starts=None):
         """Time from release to the output edge, for inputs u at the
         sampling instant and their held values (static ones if not given)."""
         inputs = np.atleast_1d(np.asarray(inputs, float))
         starts = self.held(inputs) if starts is None else np.atleast_1d(np.asarray(starts, float))
-        times = self.ramp_time(inputs, starts)
-        return times + self.chain(self.slope(inputs, times))
+        return self.ramp_time(inputs, starts) + self.chain(self.slope(inputs, starts))
 
     def sampled(self, sine, times):
         """Inputs at the sampling instants, moved by the input-dependent
@@ -334,7 +332,7 @@ def ideal(half, term, low, dynamic=None):
         return replace(half, charge=steady(half.charge)), dynamic
     if term == "chain":
         middle = np.array([COMMON_MODE])
-        slope = half.slope(middle, half.ramp_time(middle, half.held(middle)))
+        slope = half.slope(middle, half.held(middle))
         return replace(half, chain=half.chain.flat(float(half.chain(slope)[0]))), dynamic
     raise ModelError(f"no term {term}")
 

@@ -1,10 +1,15 @@
 # ----------------------------------------------------------------------
 # test_model.py   converter model against known answers
 # ----------------------------------------------------------------------
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from lazyslope import blocks, model
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 CM = model.COMMON_MODE
 VREF = 0.45
@@ -147,3 +152,71 @@ def test_ceq_of_known_current():
     volts = 0.1 + 100e-6 / 125e-15 * time
     curve = blocks.ceq_curve("ceq", time, volts, 0.0, 1e-9, 100e-6)
     assert curve.y == pytest.approx(np.full_like(curve.y, 125e-15), rel=1e-6)
+
+
+# probe copies of the core
+@pytest.mark.parametrize("drawn", [False, True], ids=["schematic", "drawn"])
+def test_probe_core_brings_out_x_y_and_a(tmp_path, drawn):
+    import test_decks
+    netlist = test_decks.signoff_netlist(tmp_path, drawn)
+    if drawn:
+        netlist.write_text(netlist.read_text().replace("C1 x VSS 12f", "C1 x VSS 12f\nC2 y a 3f"))
+    text = blocks.probe_library(netlist, tmp_path / "probe.sp").read_text()
+    assert ".subckt vtc_core_probe VDD VSS IN PH1 PH1B PH2 PH2B VB RANGE GAIN2 GAIN1 GAIN0 S x y a" in text
+    assert "XCP VDD VSS INP ph1 ph1b ph2 ph2b VBPIN RANGE GAIN2 GAIN1 GAIN0 sp XP YP AP vtc_core_probe" in text
+    assert "lazyslope_probe" in text.split(".subckt harness_probe")[1]
+
+
+def test_probe_core_without_its_nets_fails(tmp_path):
+    import test_decks
+    netlist = test_decks.signoff_netlist(tmp_path, True)
+    with pytest.raises(blocks.BlockError, match="no net y"):
+        blocks.probe_library(netlist, tmp_path / "probe.sp")
+
+
+# block curves from runs of a known linear converter
+def synthetic(alpha=ALPHA, capacitance=CEQ, current=CURRENT, volts=1.2):
+    period, span = blocks.PERIOD, SPAN
+    stairs, tests, first = blocks.held_layout(span)
+    levels = dict(stairs + tests)
+    delay = (first - 1.32) * period + 50e-12
+    omega = 2 * np.pi * model.SIGNAL_BIN / model.RECORD / period
+
+    def held_waves(end, charged):
+        time = np.arange(0.0, end, 2e-12)
+        cycle = np.floor(time / period)
+        since = time - cycle * period
+        level = np.array([levels.get(int(number), 0.0) for number in cycle])
+        sine = cycle >= first
+        level[sine] = span / 2 * np.sin(omega * (cycle[sine] * period + 0.1e-9 - delay))
+        phase = (since > 0.2e-9) & (since < 1.4e-9)
+        waves = {"time": time, blocks.PHASE: volts * phase}
+        testing = np.isin(cycle, [number for number, _ in tests])
+        for half, sign in blocks.HALVES.items():
+            settled = alpha * (CM + sign * level / 2) * (1 - np.exp(-(since - 0.2e-9) / 20e-12))
+            ramp = np.clip(since - blocks.TEST_ON, 0, blocks.TEST_OFF - blocks.TEST_ON) * blocks.TEST_CURRENT * testing
+            if charged:
+                ramp = (since - 0.2e-9) * current
+            waves[f"v(x{half})"] = np.where(phase, settled + ramp / capacitance, 0.0)
+        return waves
+
+    held = blocks.Run("held", held_waves((first + model.RECORD) * period, False), 0.0, 0)
+    ramp = blocks.Run("ramp", held_waves((stairs[-1][0] + 1) * period, True), 0.0, 0)
+    cycles = [blocks.LEAD + 1 + index for index in range(blocks.SLOPES.size)]
+    time = np.arange(0.0, (cycles[-1] + 1) * period, 2e-12)
+    edges = np.zeros_like(time)
+    for cycle, slope in zip(cycles, blocks.SLOPES):
+        start = cycle * period + blocks.CHAIN_AT + 0.1 / slope + 50e-12
+        edges += volts * ((time >= start) & (time < cycle * period + 1.5e-9))
+    chain = blocks.Run("chain", {"time": time, "v(outp)": edges, "v(outn)": edges}, 0.0, 0)
+    return (held, stairs, tests, first), (ramp, stairs), (chain, cycles)
+
+
+def test_block_curves_recover_a_linear_converter():
+    import model as bench
+    halves, record, _, _ = bench.build({"vdd": 1.2}, 1, *synthetic())
+    item = model.Converter(halves["p"], halves["n"])
+    slope = np.polyfit([-0.4, 0.4], item.static_dt(np.array([-0.4, 0.4])), 1)[0]
+    assert slope == pytest.approx(ALPHA * CEQ / CURRENT, rel=2e-3)
+    assert record["p"]["instant"][0] == pytest.approx(0.1e-9, abs=0.5e-12)
+    assert model.thd_db(bench.record_dt(halves, record)) < -80
