@@ -77,6 +77,13 @@ def build(at, range_number, held_run, ramp_run, chain_run):
     return halves, record, times, chains
 
 
+def harmonics(samples):
+    """Level of harmonics 2 to 5 against the signal, dB."""
+    power = np.abs(np.fft.rfft(np.asarray(samples) - np.mean(samples))) ** 2
+    bins = measure.harmonic_bins(model.SIGNAL_BIN, model.RECORD)
+    return {order: 10 * np.log10(power[bins[order - 2]] / power[model.SIGNAL_BIN]) for order in (2, 3, 4, 5)}
+
+
 def record_dt(halves, record):
     return (halves["n"].crossing(record["n"]["inputs"], record["n"]["held"])
             - halves["p"].crossing(record["p"]["inputs"], record["p"]["held"]))
@@ -236,7 +243,11 @@ def main():
                 own = halves[half].crossing(record[half]["inputs"], record[half]["held"])
                 theirs = records[number]["halves"][half]
                 error = (own - own.mean()) - (theirs - theirs.mean())
+                for (order, mine), other in zip(harmonics(own).items(), harmonics(theirs).values()):
+                    print(f"h{order}_{half}_r{number}_db = {mine:.2f} model, {other:.2f} transistor", file=sys.stderr)
                 print(f"half_error_{half}_r{number}_ps = {np.sqrt(np.mean(error ** 2)) * 1e12:.4f}")
+            for (order, own), theirs in zip(harmonics(predicted).items(), harmonics(transistor).values()):
+                print(f"h{order}_r{number}_db = {own:.2f} model, {theirs:.2f} transistor", file=sys.stderr)
             error = (predicted - predicted.mean()) - (transistor - transistor.mean())
             print(f"dt_error_r{number}_ps = {np.sqrt(np.mean(error ** 2)) * 1e12:.4f}")
         write_dt(folder / f"dt_r{number}.csv", vin, transistor, predicted)

@@ -23,6 +23,11 @@ PHASE = "v(xbench.xdut.ph2)"
 HALVES = {"p": 1.0, "n": -1.0}
 PROBES = ["xp", "yp", "ap", "xn", "yn", "an"]
 
+# Ports of the probe levels. They carry a prefix of their own because the
+# harness already has nets named yp and yn (the TDC inverters' outputs).
+PORTS = ["PROBE_XP", "PROBE_YP", "PROBE_AP", "PROBE_XN", "PROBE_YN", "PROBE_AN", "PROBE_VBP", "PROBE_VBN",
+         "PROBE_LEGP", "PROBE_LEGN"]
+
 # Reference level at X. It sits below the sensing inverter's trip point
 # (0.53 to 0.59 V) at every corner, so the chain run starts below the
 # region where the inverter's output moves.
@@ -85,13 +90,15 @@ def probe_top():
         words = line.split()
         first = words[0].lower() if words else ""
         if first == ".subckt":
-            line = line.replace(" lazyslope ", " lazyslope_probe ", 1) + " XP YP AP XN YN AN VBPIN VBNIN vbp vbn"
+            line = line.replace(" lazyslope ", " lazyslope_probe ", 1) + " " + " ".join(PORTS[:-2]) + " vbp vbn"
         elif first == ".ends":
             line = ".ends lazyslope_probe"
         elif first in ("xcp", "xcn"):
             half = first[2].upper()
-            words[8] = f"VB{half}IN"
-            line = " ".join(words[:-1] + [f"X{half}", f"Y{half}", f"A{half}", "vtc_core_probe"])
+            if words[8].lower() != f"vb{half.lower()}":
+                raise BlockError(f"{words[0]} of ip/lazyslope.sp takes {words[8]} for VB")
+            words[8] = f"PROBE_VB{half}"
+            line = " ".join(words[:-1] + [f"PROBE_X{half}", f"PROBE_Y{half}", f"PROBE_A{half}", "vtc_core_probe"])
         seen.add(first)
         lines.append(line)
     if not {".subckt", "xcp", "xcn"} <= seen:
@@ -104,7 +111,7 @@ def probe_harness():
     for line in joined(ROOT / "benches" / "harness.sp").splitlines():
         words = line.split()
         first = words[0].lower() if words else ""
-        extra = " XP YP AP XN YN AN VBPIN VBNIN VBP VBN"
+        extra = " " + " ".join(PORTS)
         if first == ".subckt":
             line = line.replace(" harness ", " harness_probe ", 1) + extra
         elif first == ".ends":
@@ -414,13 +421,13 @@ def noise_deck(at, range_number, path, library):
         f"vrph2   rph2   0  dc {volts}",
         "vrph2b  rph2b  0  dc 0",
         "xramp   vdd 0 in rph1 rph1b rph2 rph2b vbp range gain gain gain rs rx ry ra vtc_core_probe",
-        f"vhold   hold   0  dc {RAMP_HOLD}",
+        f"vhold   hold   0  dc {RAMP_HOLD} ac 1",
         f"rhold   hold   rx  {QUIET} noisy=0",
         "",
         "* trim at 10000 in its conversion state, and the buffer",
         "vsdrive sdrive 0  dc 0",
         f"xtrim   vdd 0 sdrive tp vtp vdd 0 0 0 0 trim",
-        "vtrip   trip   0  dc 0.6",
+        "vtrip   trip   0  dc 0.6 ac 1",
         f"rtrip   trip   tp  {QUIET} noisy=0",
         "xbuf    vdd 0 tp bout outbuf",
         "xloadf  qp qbp bout 0 vdd vdd 0 sg13g2_dfrbp_1",
@@ -452,9 +459,13 @@ def run_noise(at, range_number):
     name = f"noise_r{range_number}"
     library = probe_library(at["netlist"], folder / f"{name}_probe.sp")
     simulator = Ngspice(noise_deck(at, range_number, folder / f"{name}.sp", library), folder / f"{name}.log")
+    simulator.command("set wr_singlescale")
+    simulator.command("set wr_vecnames")
     result = {}
 
-    # capacitance matrix of A, X and Y from one AC point
+    # capacitance matrix of A, X and Y from one AC point, the noise inputs quiet
+    for source in ("vhold", "vtrip"):
+        simulator.command(f"alter @{source}[acmag] = 0")
     impedance = np.zeros((3, 3), complex)
     for column, source in enumerate(("iaa", "iax", "iay")):
         for other in ("iaa", "iax", "iay"):
@@ -465,10 +476,19 @@ def run_noise(at, range_number):
             impedance[row, column] = printed(output, f"real(v({node}))") + 1j * printed(output, f"imag(v({node}))")
     for other in ("iaa", "iax", "iay"):
         simulator.command(f"alter @{other}[acmag] = 0")
+    for source in ("vhold", "vtrip"):
+        simulator.command(f"alter @{source}[acmag] = 1")
     result["capacitance"] = np.linalg.inv(impedance).imag / (2 * np.pi * PROBE_FREQUENCY)
 
+    # A noise analysis leaves a spectrum plot and then a totals plot, which
+    # is current. The list that setplot prints is newest first.
     def spectrum(output, source, label):
         simulator.command(f"noise v({output}) {source} {NOISE_SWEEP}")
+        found = re.search(r"^\s*(?:Current\s+)?(\S+)\s.*\(Noise Spectral Density Curves\)",
+                          simulator.command("setplot"), re.M)
+        if not found:
+            raise BlockError(f"no noise spectrum after the analysis for {label}")
+        simulator.command(f"setplot {found.group(1)}")
         simulator.command(f"wrdata {folder / label}.txt onoise_spectrum inoise_spectrum")
         waves = measure.read_waves(folder / f"{label}.txt", ["onoise_spectrum", "inoise_spectrum"])
         return waves["time"], waves["onoise_spectrum"], waves["inoise_spectrum"]

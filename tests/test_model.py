@@ -163,7 +163,8 @@ def test_probe_core_brings_out_x_y_and_a(tmp_path, drawn):
         netlist.write_text(netlist.read_text().replace("C1 x VSS 12f", "C1 x VSS 12f\nC2 y a 3f"))
     text = blocks.probe_library(netlist, tmp_path / "probe.sp").read_text()
     assert ".subckt vtc_core_probe VDD VSS IN PH1 PH1B PH2 PH2B VB RANGE GAIN2 GAIN1 GAIN0 S x y a" in text
-    assert "XCP VDD VSS INP ph1 ph1b ph2 ph2b VBPIN RANGE GAIN2 GAIN1 GAIN0 sp XP YP AP vtc_core_probe" in text
+    assert ("XCP VDD VSS INP ph1 ph1b ph2 ph2b PROBE_VBP RANGE GAIN2 GAIN1 GAIN0 sp PROBE_XP PROBE_YP PROBE_AP "
+            "vtc_core_probe") in text
     assert "lazyslope_probe" in text.split(".subckt harness_probe")[1]
 
 
