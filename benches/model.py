@@ -7,6 +7,7 @@ import csv
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 
 import numpy as np
 
@@ -50,38 +51,41 @@ def transistor_record(at, range_number, step):
 # model of one range from its block runs
 # ----------------------------------------------------------------------
 
-def build(at, range_number, held_run, ramp_run, chain_run):
+def build(at, range_number, held_run, ramp_run):
     span = testbench.RANGES[range_number]["span"]
-    (held, stairs, tests, first), (ramp, _), (chain, chain_cycles) = held_run, ramp_run, chain_run
+    (held, stairs, tests, first), (ramp, ramp_stairs) = held_run, ramp_run
     volts = at["vdd"]
-    chains = blocks.chain_curves(chain, chain_cycles, volts)
     stair_cycles = [cycle for cycle, _ in stairs]
     record_cycles = np.arange(first, first + model.RECORD)
     delay = (first - 1.32) * PERIOD + testbench.EDGE
     times = record_cycles * PERIOD - delay
     omega = 2 * np.pi * model.SIGNAL_BIN / model.RECORD * RATE
+    released = blocks.releases(ramp.waves, [cycle for cycle, _ in ramp_stairs], volts)
+    outputs = blocks.crossings_by_half(ramp.waves, [cycle for cycle, _ in ramp_stairs], volts)
     halves, record = {}, {}
     for half, sign in blocks.HALVES.items():
         node = f"v(x{half})"
-        inputs = blocks.half_inputs(sign, [volts_level for _, volts_level in stairs])
+        inputs = blocks.half_inputs(sign, [level for _, level in stairs])
         held_curve = blocks.held_curve(f"held {half}", inputs, blocks.read_at(held.waves, node, stair_cycles,
                                                                                blocks.HELD_AT))
-        ceq = blocks.ceq_family(f"ceq {half}", held, tests, sign)
-        charge = blocks.charge_family(f"charge {half}", ceq, sign, ramp, held, stairs, volts)
+        ceq = blocks.ceq_family(f"ceq {half}", held, tests, stairs, sign)
+        charge = blocks.charge_family(f"charge {half}", ceq, sign, ramp, ramp_stairs, held, stairs, volts)
         measured = blocks.read_at(held.waves, node, record_cycles, blocks.HELD_AT)
         (tau0, tau1, tau2), residual = model.fit_instant(held_curve, measured, sign, span / 2, omega, times)
+
+        # The chain's delay is taken from the model's own Vref crossing, so
+        # that the tail of charge sharing, still moving X when a large input
+        # reaches Vref, is counted once.
+        ramp_only = model.Half(half, held_curve, ceq, charge, model.Curve("none", np.array([0.0, 1.0]), np.zeros(2)),
+                               blocks.VREF, (tau1, tau2))
+        starts = held_curve(inputs)
+        chain = blocks.chain_curve(f"chain {half}", ramp_only.slope(inputs, starts),
+                                   outputs[half] - ramp_only.ramp_time(inputs, starts))
+        halves[half] = replace(ramp_only, chain=chain)
         nominal = model.COMMON_MODE + sign * span / 4 * np.sin(omega * (times + tau0))
-        halves[half] = model.Half(half, held_curve, ceq, charge, chains[half], blocks.VREF, (tau1, tau2))
         record[half] = {"inputs": nominal, "held": measured, "dynamic": measured - held_curve(nominal),
                         "instant": (tau0, tau1, tau2), "residual": residual}
-    return halves, record, times, chains
-
-
-def harmonics(samples):
-    """Level of harmonics 2 to 5 against the signal, dB."""
-    power = np.abs(np.fft.rfft(np.asarray(samples) - np.mean(samples))) ** 2
-    bins = measure.harmonic_bins(model.SIGNAL_BIN, model.RECORD)
-    return {order: 10 * np.log10(power[bins[order - 2]] / power[model.SIGNAL_BIN]) for order in (2, 3, 4, 5)}
+    return halves, record, times
 
 
 def record_dt(halves, record):
@@ -103,17 +107,11 @@ def budget(halves, record):
     return figures
 
 
-def ramp_check(halves, ramp_run, volts):
-    """Model against the source-on staircase, each half, means removed (rms s)."""
-    ramp, stairs = ramp_run
-    measured = blocks.crossings_by_half(ramp.waves, [cycle for cycle, _ in stairs], volts)
-    errors = {}
-    for half, sign in blocks.HALVES.items():
-        inputs = blocks.half_inputs(sign, [level for _, level in stairs])
-        predicted = halves[half].crossing(inputs)
-        difference = (predicted - predicted.mean()) - (measured[half] - measured[half].mean())
-        errors[half] = float(np.sqrt(np.mean(difference ** 2)))
-    return errors
+def harmonics(samples):
+    """Level of harmonics 2 to 5 against the signal, dB."""
+    power = np.abs(np.fft.rfft(np.asarray(samples) - np.mean(samples))) ** 2
+    bins = measure.harmonic_bins(model.SIGNAL_BIN, model.RECORD)
+    return {order: 10 * np.log10(power[bins[order - 2]] / power[model.SIGNAL_BIN]) for order in (2, 3, 4, 5)}
 
 
 def write_dt(path, vin, transistor, predicted):
@@ -164,8 +162,8 @@ def sampled_noise(capacitance, temperature):
     return terms
 
 
-def noise_terms(at, half, noise, chain_run, volts):
-    result, (chain, cycles) = noise.waves, chain_run
+def noise_terms(at, half, noise, ramp_run, volts):
+    result, (ramp_block, stairs) = noise.waves, ramp_run
     middle = np.array([model.COMMON_MODE])
     start = half.held(middle)
     ramp = half.ramp_time(middle, start)
@@ -179,7 +177,8 @@ def noise_terms(at, half, noise, chain_run, volts):
     frequency = result["frequency"]
     terms["source"] = window_charge(frequency, result["source"], float(ramp[0])) / current
     terms["sense"] = referred(frequency, *result["sense"]) / slope
-    window, trim_slope = blocks.trim_timing(chain, cycles, volts, half.name, result["buffer_trip"])
+    window, trim_slope = blocks.trim_timing(ramp_block, [cycle for cycle, _ in stairs], volts, half.name,
+                                            result["buffer_trip"])
     terms["trim"] = window_charge(frequency, result["trim"], window) / result["trim_current"]
     terms["buffer"] = referred(frequency, *result["buffer"]) / trim_slope
     return terms
@@ -205,17 +204,15 @@ def main():
                    for number in arguments.ranges if arguments.records}
         held = {number: pool.submit(blocks.run_held, at, number) for number in arguments.ranges}
         ramps = {number: pool.submit(blocks.run_ramp, at, number, arguments.step) for number in arguments.ranges}
-        chains = {number: pool.submit(blocks.run_chain, at, number, arguments.step) for number in arguments.ranges}
         noises = {number: pool.submit(blocks.run_noise, at, number) for number in arguments.ranges}
         records = {number: job.result() for number, job in records.items()}
         held = {number: job.result() for number, job in held.items()}
         ramps = {number: job.result() for number, job in ramps.items()}
-        chains = {number: job.result() for number, job in chains.items()}
         noises = {number: job.result() for number, job in noises.items()}
 
     for number in arguments.ranges:
         span = testbench.RANGES[number]["span"]
-        halves, record, times, _ = build(at, number, held[number], ramps[number], chains[number])
+        halves, record, times = build(at, number, held[number], ramps[number])
         predicted = record_dt(halves, record)
         thd = model.thd_db(predicted)
         vin = span / 2 * np.sin(2 * np.pi * model.SIGNAL_BIN / model.RECORD * RATE
@@ -229,8 +226,6 @@ def main():
             print(f"s1_tau1_{half}_r{number}_ps_per_v = {tau1 * 1e12:.4f}")
             print(f"s1_tau2_{half}_r{number}_ps_per_v2 = {tau2 * 1e12:.4f}")
             print(f"s1_fit_residual_{half}_r{number}_uv = {record[half]['residual'] * 1e6:.2f}")
-        for half, error in ramp_check(halves, ramps[number], volts).items():
-            print(f"staircase_error_{half}_r{number}_ps = {error * 1e12:.4f}")
         for term, figure in budget(halves, record).items():
             print(f"budget_{term}_r{number}_db = {figure:.3f}")
         transistor = [None] * model.RECORD
@@ -258,7 +253,7 @@ def main():
         print(f"dnl_r{number}_lsb = {np.max(np.abs(dnl)):.4f}")
 
         # noise and SNDR, each half with its own terms
-        terms = {half: noise_terms(at, halves[half], noises[number], chains[number], volts) for half in halves}
+        terms = {half: noise_terms(at, halves[half], noises[number], ramps[number], volts) for half in halves}
         for half in halves:
             for label, value in terms[half].items():
                 print(f"noise_{label}_{half}_r{number}_ps = {value * 1e12:.4f}")
@@ -281,7 +276,7 @@ def main():
         if number == 1:
             print(f"sndr_db = {rows[-1][1]:.3f}")
 
-    runs = [run for group in (held, ramps, chains) for result in group.values() for run in result[:1]]
+    runs = [run for group in (held, ramps) for result in group.values() for run in result[:1]]
     runs += list(noises.values())
     for run in runs:
         print(f"cpu_{run.name}_s = {run.seconds:.1f}")

@@ -28,10 +28,14 @@ PROBES = ["xp", "yp", "ap", "xn", "yn", "an"]
 PORTS = ["PROBE_XP", "PROBE_YP", "PROBE_AP", "PROBE_XN", "PROBE_YN", "PROBE_AN", "PROBE_VBP", "PROBE_VBN",
          "PROBE_LEGP", "PROBE_LEGN"]
 
-# Reference level at X. It sits below the sensing inverter's trip point
-# (0.53 to 0.59 V) at every corner, so the chain run starts below the
-# region where the inverter's output moves.
-VREF = 0.45
+# Reference level at X, where the ramp hands over to the sensing chain.
+# It sits just under the sensing inverter's DC trip point (0.41 V at typ),
+# where the chain's delay still follows the slope alone. The first stage
+# then slews for about 300 ps while the ramp slows from about 0.55 to
+# 0.33 V/ns, so the chain's delay is read in operation from the source-on
+# staircase, against the slope at Vref, and not from a forced ramp of one
+# slope.
+VREF = 0.40
 
 # instants in a cycle, after CLK rises
 SAMPLED_AT = 0.17e-9           # A, after S1 opens and before S2 closes
@@ -40,17 +44,14 @@ TEST_ON = 0.35e-9              # test current into X
 TEST_OFF = 1.35e-9
 TEST_EDGE = 20e-12
 TEST_CURRENT = 100e-6
-CHAIN_AT = 0.6e-9              # forced X passes VREF
-CHAIN_TOP = 0.8
-CHAIN_HOLD = 1.4e-9
 
 STAIRCASE = 17                 # static levels, 4% past full scale on each side
 OVERRANGE = 1.04
-SLOPES = np.array([0.45, 0.6, 0.75, 0.9, 1.05]) * 1e9
+SETTLE_CYCLES = 3              # after the test-current cycles, whose high X disturbs the next samples
 HELD_STEP = 10e-12
 SETTLE = 40e-12                # test current edge settled
 GRID = 5e-3                    # volts between points of a ramp curve
-RELEASE_SKIP = 30e-12          # charge curves start after the fastest part of charge sharing
+RELEASE_SKIP = 150e-12         # charge curves start once charge sharing has settled
 
 
 class BlockError(Exception):
@@ -181,11 +182,18 @@ def staircase_levels(span):
 # held values, Ceq and the dynamic sampling record (source off)
 # ----------------------------------------------------------------------
 
+def ramp_layout(span):
+    return [(LEAD + 1 + index, volts) for index, volts in enumerate(staircase_levels(span))]
+
+
 def held_layout(span):
-    """Cycles of the held run: staircase, test-current cycles, sine record."""
-    stairs = [(LEAD + 1 + index, volts) for index, volts in enumerate(staircase_levels(span))]
-    tests = [(stairs[-1][0] + 1 + index, volts) for index, volts in enumerate((-span / 2, 0.0, span / 2))]
-    first = tests[-1][0] + 2
+    """Cycles of the held run: test-current cycles at the lowest, middle and
+    highest staircase levels, a few settling cycles, the staircase and the
+    sine record."""
+    levels = staircase_levels(span)
+    tests = [(LEAD + 1 + index, levels[level]) for index, level in enumerate((0, len(levels) // 2, -1))]
+    stairs = [(tests[-1][0] + 1 + SETTLE_CYCLES + index, volts) for index, volts in enumerate(levels)]
+    first = stairs[-1][0] + 2
     return stairs, tests, first
 
 
@@ -237,12 +245,21 @@ def ceq_curve(name, time, volts, start, stop, current):
                                positive=True)
 
 
-def ceq_family(name, run, tests, sign):
+def ceq_family(name, run, tests, stairs, sign):
+    """Ceq at each test level. The same level's staircase cycle, with no
+    test current, is subtracted, which takes out the tail of charge sharing."""
     waves, node = run.waves, f"v(x{'p' if sign > 0 else 'n'})"
+    time, volts_x = waves["time"], waves[node]
     curves = {}
     for cycle, volts in tests:
+        quiet = [number for number, level in stairs if level == volts]
+        if not quiet:
+            raise BlockError(f"{name}: no staircase cycle at the test level {volts:.4f} V")
+        shift = (cycle - quiet[0]) * PERIOD
+        settled = np.interp(quiet[0] * PERIOD + HELD_AT, time, volts_x)
+        response = volts_x - np.interp(time - shift, time, volts_x) + settled
         start = cycle * PERIOD + TEST_ON + TEST_EDGE
-        curves[float(half_inputs(sign, volts))] = ceq_curve(f"{name} at {cycle}", waves["time"], waves[node],
+        curves[float(half_inputs(sign, volts))] = ceq_curve(f"{name} at {cycle}", time, response,
                                                             start, cycle * PERIOD + TEST_OFF, TEST_CURRENT)
     levels = sorted(curves)
     return model.Family.checked(name, levels, [curves[level] for level in levels])
@@ -252,12 +269,14 @@ def ceq_family(name, run, tests, sign):
 # the ramp in operation (source on)
 # ----------------------------------------------------------------------
 
+SENSED = ["v(xbench.xdut.sp)", "v(xbench.xdut.tp)", "v(xbench.xdut.sn)", "v(xbench.xdut.tn)"]
+
+
 def run_ramp(at, range_number, step):
-    span = testbench.RANGES[range_number]["span"]
-    stairs, _, _ = held_layout(span)
+    stairs = ramp_layout(testbench.RANGES[range_number]["span"])
     end = (stairs[-1][0] + 1) * PERIOD
     run = simulate(at, f"ramp_r{range_number}", testbench.Stimulus(PERIOD, stairs), range_number, True,
-                   ["v(xp)", "v(xn)", PHASE], [(LEAD * PERIOD, step, False), (end, step, True)])
+                   ["v(xp)", "v(xn)", PHASE, *SENSED], [(LEAD * PERIOD, step, False), (end, step, True)])
     return run, stairs
 
 
@@ -275,7 +294,7 @@ def charge_curve(name, ceq, level, on, off, release, cycle_on, cycle_off):
     time_on, x_on = on
     time_off, x_off = off
     since = np.arange(RELEASE_SKIP, PERIOD * 0.5, 2e-12)
-    upper = np.interp(cycle_on * PERIOD + (release - cycle_on * PERIOD) + since, time_on, x_on)
+    upper = np.interp(release + since, time_on, x_on)
     lower = np.interp(cycle_off * PERIOD + (release - cycle_on * PERIOD) + since, time_off, x_off)
     reached = np.nonzero(upper >= VREF + 0.03)[0]
     if reached.size == 0:
@@ -292,16 +311,17 @@ def charge_curve(name, ceq, level, on, off, release, cycle_on, cycle_off):
     return model.Curve.checked(name, np.concatenate([[0.0], since[keep]]), np.concatenate([[0.0], charge[keep]]))
 
 
-def charge_family(name, ceq, sign, ramp, held, stairs, volts):
+def charge_family(name, ceq, sign, ramp, ramp_stairs, held, held_stairs, volts):
     half = "p" if sign > 0 else "n"
-    cycles = [cycle for cycle, _ in stairs]
-    released = releases(ramp.waves, cycles, volts)
+    released = releases(ramp.waves, [cycle for cycle, _ in ramp_stairs], volts)
     curves = {}
-    for (cycle, level), release in zip(stairs, released):
+    for (cycle, level), (quiet, other), release in zip(ramp_stairs, held_stairs, released):
+        if level != other:
+            raise BlockError(f"{name}: the ramp and held staircases differ")
         u = float(half_inputs(sign, level))
         curves[u] = charge_curve(f"{name} at {u:.3f} V", ceq, u,
                                  (ramp.waves["time"], ramp.waves[f"v(x{half})"]),
-                                 (held.waves["time"], held.waves[f"v(x{half})"]), release, cycle, cycle)
+                                 (held.waves["time"], held.waves[f"v(x{half})"]), release, cycle, quiet)
     levels = sorted(curves)
     return model.Family.checked(name, levels, [curves[level] for level in levels])
 
@@ -319,32 +339,22 @@ def crossings_by_half(waves, cycles, volts):
 
 
 # ----------------------------------------------------------------------
-# sensing chain against the slope at X (X forced)
+# sensing chain against the slope at Vref, read in operation
 # ----------------------------------------------------------------------
 
-def run_chain(at, range_number, step):
-    cycles = [LEAD + 1 + index for index in range(SLOPES.size)]
-    points = [(0.0, 0.0)]
-    for cycle, slope in zip(cycles, SLOPES):
-        passing = cycle * PERIOD + CHAIN_AT
-        top = min(passing + (CHAIN_TOP - VREF) / slope, cycle * PERIOD + CHAIN_HOLD)
-        points += [(passing - VREF / slope, 0.0), (top, VREF + (top - passing) * slope),
-                   (cycle * PERIOD + CHAIN_HOLD + 0.05e-9, VREF + (top - passing) * slope),
-                   (cycle * PERIOD + CHAIN_HOLD + 0.1e-9, 0.0)]
-    forced = " ".join(f"{time:.6e} {level:.6f}" for time, level in points)
-    end = (cycles[-1] + 1) * PERIOD
-    run = simulate(at, f"chain_r{range_number}", testbench.Stimulus(PERIOD), range_number, True, [PHASE, *CHAIN_NODES],
-                   [(LEAD * PERIOD, step, False), (end, step, True)],
-                   [f"vxp xp 0 pwl({forced})", f"vxn xn 0 pwl({forced})"])
-    return run, cycles
-
-
-CHAIN_NODES = ["v(xbench.xdut.sp)", "v(xbench.xdut.tp)", "v(xbench.xdut.sn)", "v(xbench.xdut.tn)"]
+def chain_curve(name, slopes, delays):
+    """Delay from the model's Vref crossing to the output edge against the
+    slope there, one point for each staircase level."""
+    order = np.argsort(slopes)
+    slopes, delays = np.asarray(slopes)[order], np.asarray(delays)[order]
+    if np.any(np.diff(slopes) <= 0):
+        raise BlockError(f"{name}: two staircase levels give one slope at Vref, so the delay is no function of it")
+    return model.Curve.checked(name, slopes, delays)
 
 
 def trim_timing(run, cycles, volts, half, level):
     """Mean time from S falling to the output edge, and the slope of the
-    trim node where it passes level, over the chain run's cycles."""
+    trim node where it passes level, over the staircase of the ramp run."""
     time, output = run.waves["time"], run.waves[f"v(out{half})"]
     sense, node = run.waves[f"v(xbench.xdut.s{half})"], run.waves[f"v(xbench.xdut.t{half})"]
     starts = np.asarray(cycles) * PERIOD
@@ -354,23 +364,11 @@ def trim_timing(run, cycles, volts, half, level):
     windows, slopes = [], []
     for (_, fall), (rise, _), (passing, _) in zip(falls, rises, passes):
         if len(fall) == 0 or len(rise) == 0 or len(passing) == 0:
-            raise BlockError(f"the {half} trim has no edge in a cycle of the chain run")
+            raise BlockError(f"the {half} trim has no edge in a cycle of the ramp run")
         windows.append(rise[0] - fall[0])
         around = np.interp([passing[0] - 2e-12, passing[0] + 2e-12], time, node)
         slopes.append((around[1] - around[0]) / 4e-12)
     return float(np.mean(windows)), float(np.mean(slopes))
-
-
-def chain_curves(run, cycles, volts):
-    curves = {}
-    for half, output in (("p", "v(outp)"), ("n", "v(outn)")):
-        edges = measure.cycle_edges(run.waves["time"], run.waves[output], volts / 2,
-                                    np.asarray(cycles) * PERIOD, PERIOD)
-        if any(len(rises) != 1 for rises, _ in edges):
-            raise BlockError(f"{output} does not rise once in every cycle of the chain run")
-        delays = np.array([rises[0] for rises, _ in edges]) - (np.asarray(cycles) * PERIOD + CHAIN_AT)
-        curves[half] = model.Curve.checked(f"chain {half}", SLOPES, delays)
-    return curves
 
 
 # ----------------------------------------------------------------------

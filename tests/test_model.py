@@ -175,49 +175,67 @@ def test_probe_core_without_its_nets_fails(tmp_path):
         blocks.probe_library(netlist, tmp_path / "probe.sp")
 
 
-# block curves from runs of a known linear converter
-def synthetic(alpha=ALPHA, capacitance=CEQ, current=CURRENT, volts=1.2):
+# block curves from runs of a known converter
+RELEASE = 0.2e-9
+STRETCH = 2e-9                 # the synthetic source current grows by half over 1 ns
+
+
+def source_charge(since):
+    return CURRENT * (since + since ** 2 / STRETCH)
+
+
+def synthetic_crossing(u, volts=1.2):
+    """Output edge after release for a half input u: ramp to Vref, then a delay falling with the slope."""
+    since = np.linspace(0, 1.2e-9, 120001)
+    x = ALPHA * u + source_charge(since) / CEQ
+    crossed = np.interp(blocks.VREF, x, since)
+    slope = CURRENT * (1 + 2 * crossed / STRETCH) / CEQ
+    return crossed + 100e-12 + 0.1 / slope
+
+
+def synthetic(volts=1.2):
     period, span = blocks.PERIOD, SPAN
     stairs, tests, first = blocks.held_layout(span)
-    levels = dict(stairs + tests)
+    ramp_stairs = blocks.ramp_layout(span)
     delay = (first - 1.32) * period + 50e-12
     omega = 2 * np.pi * model.SIGNAL_BIN / model.RECORD / period
 
-    def held_waves(end, charged):
+    def waves(end, levels, charged):
         time = np.arange(0.0, end, 2e-12)
         cycle = np.floor(time / period)
-        since = time - cycle * period
+        since = time - cycle * period - RELEASE
         level = np.array([levels.get(int(number), 0.0) for number in cycle])
         sine = cycle >= first
-        level[sine] = span / 2 * np.sin(omega * (cycle[sine] * period + 0.1e-9 - delay))
-        phase = (since > 0.2e-9) & (since < 1.4e-9)
-        waves = {"time": time, blocks.PHASE: volts * phase}
-        testing = np.isin(cycle, [number for number, _ in tests])
+        if not charged:
+            level[sine] = span / 2 * np.sin(omega * (cycle[sine] * period + 0.1e-9 - delay))
+        phase = (since > 0) & (since < 1.2e-9)
+        edge = np.clip(since / 20e-12 + 0.5, 0, 1) - np.clip((since - 1.2e-9) / 20e-12 + 0.5, 0, 1)
+        result = {"time": time, blocks.PHASE: volts * edge}
+        testing = np.isin(cycle, [number for number, _ in tests]) & ~charged
         for half, sign in blocks.HALVES.items():
-            settled = alpha * (CM + sign * level / 2) * (1 - np.exp(-(since - 0.2e-9) / 20e-12))
-            ramp = np.clip(since - blocks.TEST_ON, 0, blocks.TEST_OFF - blocks.TEST_ON) * blocks.TEST_CURRENT * testing
+            settled = ALPHA * (CM + sign * level / 2) * (1 - np.exp(-since / 20e-12))
+            ramp = np.clip(since + RELEASE - blocks.TEST_ON, 0, blocks.TEST_OFF - blocks.TEST_ON) * blocks.TEST_CURRENT
+            ramp = source_charge(np.maximum(since, 0)) if charged else ramp * testing
+            result[f"v(x{half})"] = np.where(phase, settled + ramp / CEQ, 0.0)
+            edges = np.zeros_like(time)
             if charged:
-                ramp = (since - 0.2e-9) * current
-            waves[f"v(x{half})"] = np.where(phase, settled + ramp / capacitance, 0.0)
-        return waves
+                for number, value in levels.items():
+                    start = number * period + RELEASE + synthetic_crossing(CM + sign * value / 2)
+                    edges += volts * (np.clip((time - start) / 20e-12 + 0.5, 0, 1)
+                                      - np.clip((time - number * period - 1.5e-9) / 20e-12 + 0.5, 0, 1))
+            result[f"v(out{half})"] = edges
+        return result
 
-    held = blocks.Run("held", held_waves((first + model.RECORD) * period, False), 0.0, 0)
-    ramp = blocks.Run("ramp", held_waves((stairs[-1][0] + 1) * period, True), 0.0, 0)
-    cycles = [blocks.LEAD + 1 + index for index in range(blocks.SLOPES.size)]
-    time = np.arange(0.0, (cycles[-1] + 1) * period, 2e-12)
-    edges = np.zeros_like(time)
-    for cycle, slope in zip(cycles, blocks.SLOPES):
-        start = cycle * period + blocks.CHAIN_AT + 0.1 / slope + 50e-12
-        edges += volts * ((time >= start) & (time < cycle * period + 1.5e-9))
-    chain = blocks.Run("chain", {"time": time, "v(outp)": edges, "v(outn)": edges}, 0.0, 0)
-    return (held, stairs, tests, first), (ramp, stairs), (chain, cycles)
+    held = blocks.Run("held", waves((first + model.RECORD) * period, dict(stairs + tests), False), 0.0, 0)
+    ramp = blocks.Run("ramp", waves((ramp_stairs[-1][0] + 1) * period, dict(ramp_stairs), True), 0.0, 0)
+    return (held, stairs, tests, first), (ramp, ramp_stairs)
 
 
-def test_block_curves_recover_a_linear_converter():
+def test_block_curves_recover_a_known_converter():
     import model as bench
-    halves, record, _, _ = bench.build({"vdd": 1.2}, 1, *synthetic())
-    item = model.Converter(halves["p"], halves["n"])
-    slope = np.polyfit([-0.4, 0.4], item.static_dt(np.array([-0.4, 0.4])), 1)[0]
-    assert slope == pytest.approx(ALPHA * CEQ / CURRENT, rel=2e-3)
+    halves, record, _ = bench.build({"vdd": 1.2}, 1, *synthetic())
+    between = np.linspace(0.36, 0.84, 7)
+    expected = np.array([synthetic_crossing(u) for u in between])
+    assert halves["p"].crossing(between) == pytest.approx(expected, abs=0.2e-12)
     assert record["p"]["instant"][0] == pytest.approx(0.1e-9, abs=0.5e-12)
-    assert model.thd_db(bench.record_dt(halves, record)) < -80
+    assert abs(record["p"]["instant"][1]) < 0.1e-12
