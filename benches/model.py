@@ -11,7 +11,7 @@ from dataclasses import replace
 
 import numpy as np
 
-from lazyslope import blocks, measure, model, search, testbench
+from lazyslope import blocks, measure, model, testbench
 from lazyslope.ngspice import Ngspice, SimulationError
 
 # Both ranges are compared at gain code 000, the code that the search
@@ -28,7 +28,7 @@ FREQUENCY_BINS = (103, 513, 1025, 1537, model.NOISE_BIN)
 
 def transistor_record(at, range_number, step):
     span = testbench.RANGES[range_number]["span"]
-    first = search.LEAD + 2
+    first = blocks.SETTLED_LEAD + 2
     stimulus = testbench.Stimulus(PERIOD, sine_amplitude=span / 2,
                                   sine_frequency=model.SIGNAL_BIN / model.RECORD / PERIOD,
                                   sine_start=(first - 1.32) * PERIOD)
@@ -37,7 +37,7 @@ def transistor_record(at, range_number, step):
     deck = testbench.deck(at["folder"] / f"{name}.sp", at["vdd"], stimulus, range_number, gain_code=GAIN_CODE,
                           saves=[blocks.PHASE])
     simulator = Ngspice(deck, at["folder"] / f"{name}.log")
-    simulator.run_until(search.LEAD * PERIOD, step, end, bounded=False)
+    simulator.run_until(blocks.SETTLED_LEAD * PERIOD, step, end, bounded=False)
     simulator.run_until(end, step, end)
     waves = simulator.waves(at["folder"] / f"{name}.txt", ["v(outp)", "v(outn)", blocks.PHASE], end=end * 0.999)
     simulator.close()
@@ -79,8 +79,8 @@ def build(at, range_number, held_run, ramp_run):
         ramp_only = model.Half(half, held_curve, ceq, charge, model.Curve("none", np.array([0.0, 1.0]), np.zeros(2)),
                                blocks.VREF, (tau1, tau2))
         starts = held_curve(inputs)
-        chain = blocks.chain_curve(f"chain {half}", ramp_only.slope(inputs, starts),
-                                   outputs[half] - ramp_only.ramp_time(inputs, starts))
+        reached = ramp_only.ramp_time(inputs, starts)
+        chain = blocks.chain_curve(f"chain {half}", reached, outputs[half] - reached)
         halves[half] = replace(ramp_only, chain=chain)
         nominal = model.COMMON_MODE + sign * span / 4 * np.sin(omega * (times + tau0))
         record[half] = {"inputs": nominal, "held": measured, "dynamic": measured - held_curve(nominal),

@@ -19,6 +19,12 @@ from .ngspice import Ngspice
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 2.5e-9
 LEAD = search.LEAD
+
+# Edge times of each half drifted by about 3 ps over the first 16 samples of
+# a record started 6 cycles after the operating point, settling in about
+# 25 ns, which a record after the convert bench's search never sees. Runs
+# that read edge times for the model wait this many cycles at free steps.
+SETTLED_LEAD = 24
 PHASE = "v(xbench.xdut.ph2)"
 HALVES = {"p": 1.0, "n": -1.0}
 PROBES = ["xp", "yp", "ap", "xn", "yn", "an"]
@@ -29,12 +35,11 @@ PORTS = ["PROBE_XP", "PROBE_YP", "PROBE_AP", "PROBE_XN", "PROBE_YN", "PROBE_AN",
          "PROBE_LEGP", "PROBE_LEGN"]
 
 # Reference level at X, where the ramp hands over to the sensing chain.
-# It sits just under the sensing inverter's DC trip point (0.41 V at typ),
-# where the chain's delay still follows the slope alone. The first stage
-# then slews for about 300 ps while the ramp slows from about 0.55 to
-# 0.33 V/ns, so the chain's delay is read in operation from the source-on
-# staircase, against the slope at Vref, and not from a forced ramp of one
-# slope.
+# It sits just under the sensing inverter's DC trip point (0.41 V at typ).
+# The first stage then slews for about 300 ps while the ramp slows from
+# about 0.55 to 0.33 V/ns, so the chain's delay is read in operation from
+# the source-on staircase, and not from a forced ramp of one slope (which
+# gave a delay that rose with the slope).
 VREF = 0.40
 
 # instants in a cycle, after CLK rises
@@ -47,11 +52,13 @@ TEST_CURRENT = 100e-6
 
 STAIRCASE = 17                 # static levels, 4% past full scale on each side
 OVERRANGE = 1.04
+CLAMP_ON = 1.05e-9             # X clamped after the held value is read, until PH1
+CLAMP_OFF = 1.45e-9
+CLAMP_LEVEL = VREF + 0.16      # about where the source stops X at typ
 SETTLE_CYCLES = 3              # after the test-current cycles, whose high X disturbs the next samples
 HELD_STEP = 10e-12
 SETTLE = 40e-12                # test current edge settled
 GRID = 5e-3                    # volts between points of a ramp curve
-RELEASE_SKIP = 150e-12         # charge curves start once charge sharing has settled
 
 
 class BlockError(Exception):
@@ -183,7 +190,7 @@ def staircase_levels(span):
 # ----------------------------------------------------------------------
 
 def ramp_layout(span):
-    return [(LEAD + 1 + index, volts) for index, volts in enumerate(staircase_levels(span))]
+    return [(SETTLED_LEAD + 1 + index, volts) for index, volts in enumerate(staircase_levels(span))]
 
 
 def held_layout(span):
@@ -206,6 +213,15 @@ def run_held(at, range_number, step=HELD_STEP):
     end = (first + model.RECORD) * PERIOD
     windows = [(cycle * PERIOD + TEST_ON, cycle * PERIOD + TEST_OFF) for cycle, _ in tests]
     extra = [f"ixp 0 xp pwl({pulses(windows, TEST_CURRENT)})", f"ixn 0 xn pwl({pulses(windows, TEST_CURRENT)})"]
+
+    # X is held at one level at the end of every PH2, as the stopped source
+    # holds it in operation. Left at V0, the next cycle's held value moved
+    # by about 15% of the previous one's (a memory of X and Y through their
+    # resets), which the converter does not see.
+    clamps = [(cycle * PERIOD + CLAMP_ON, cycle * PERIOD + CLAMP_OFF) for cycle in range(1, first + model.RECORD)]
+    extra += [f"vclamp clamp 0 dc {CLAMP_LEVEL:.3f}", f"vshut shut 0 pwl({pulses(clamps, 1.0)})",
+              "sclampp xp clamp shut 0 clampswitch", "sclampn xn clamp shut 0 clampswitch",
+              ".model clampswitch sw vt=0.5 vh=0 ron=50 roff=1e12"]
     run = simulate(at, f"held_r{range_number}", stimulus, range_number, False,
                    ["v(xp)", "v(xn)", "v(ap)", "v(an)", PHASE], [(LEAD * PERIOD, step, False), (end, step, True)],
                    extra)
@@ -260,7 +276,8 @@ def ceq_family(name, run, tests, stairs, sign):
         response = volts_x - np.interp(time - shift, time, volts_x) + settled
         start = cycle * PERIOD + TEST_ON + TEST_EDGE
         curves[float(half_inputs(sign, volts))] = ceq_curve(f"{name} at {cycle}", time, response,
-                                                            start, cycle * PERIOD + TEST_OFF, TEST_CURRENT)
+                                                            start, cycle * PERIOD + min(TEST_OFF, CLAMP_ON),
+                                                            TEST_CURRENT)
     levels = sorted(curves)
     return model.Family.checked(name, levels, [curves[level] for level in levels])
 
@@ -276,7 +293,7 @@ def run_ramp(at, range_number, step):
     stairs = ramp_layout(testbench.RANGES[range_number]["span"])
     end = (stairs[-1][0] + 1) * PERIOD
     run = simulate(at, f"ramp_r{range_number}", testbench.Stimulus(PERIOD, stairs), range_number, True,
-                   ["v(xp)", "v(xn)", PHASE, *SENSED], [(LEAD * PERIOD, step, False), (end, step, True)])
+                   ["v(xp)", "v(xn)", PHASE, *SENSED], [(SETTLED_LEAD * PERIOD, step, False), (end, step, True)])
     return run, stairs
 
 
@@ -293,7 +310,7 @@ def charge_curve(name, ceq, level, on, off, release, cycle_on, cycle_off):
     both of one input level, through the charge of Ceq(V)."""
     time_on, x_on = on
     time_off, x_off = off
-    since = np.arange(RELEASE_SKIP, PERIOD * 0.5, 2e-12)
+    since = np.arange(0.0, PERIOD * 0.5, 2e-12)
     upper = np.interp(release + since, time_on, x_on)
     lower = np.interp(cycle_off * PERIOD + (release - cycle_on * PERIOD) + since, time_off, x_off)
     reached = np.nonzero(upper >= VREF + 0.03)[0]
@@ -304,11 +321,14 @@ def charge_curve(name, ceq, level, on, off, release, cycle_on, cycle_off):
     capacitance = ceq(volts[None, :], np.array([level]))[0]
     stored = np.concatenate([[0.0], np.cumsum((capacitance[1:] + capacitance[:-1]) / 2 * np.diff(volts))])
     charge = np.interp(upper, volts, stored) - np.interp(lower, volts, stored)
-    if np.any(np.diff(charge) < -1e-3 * charge[-1]):
+    # In the first 100 ps after release both runs share charge at once, and
+    # their difference wanders by about 2% of the final charge before the
+    # source's charge arrives. The curve is made monotonic there.
+    if np.any(np.diff(charge) < -0.03 * charge[-1]):
         raise BlockError(f"{name}: the source charge falls during the ramp")
-    charge = np.maximum.accumulate(charge)
+    charge = np.maximum.accumulate(np.maximum(charge, 0.0))
     keep = np.concatenate([[True], np.diff(charge) > 0])
-    return model.Curve.checked(name, np.concatenate([[0.0], since[keep]]), np.concatenate([[0.0], charge[keep]]))
+    return model.Curve.checked(name, since[keep], charge[keep])
 
 
 def charge_family(name, ceq, sign, ramp, ramp_stairs, held, held_stairs, volts):
@@ -339,17 +359,17 @@ def crossings_by_half(waves, cycles, volts):
 
 
 # ----------------------------------------------------------------------
-# sensing chain against the slope at Vref, read in operation
+# sensing chain against the ramp's state at Vref, read in operation
 # ----------------------------------------------------------------------
 
-def chain_curve(name, slopes, delays):
+def chain_curve(name, times, delays):
     """Delay from the model's Vref crossing to the output edge against the
-    slope there, one point for each staircase level."""
-    order = np.argsort(slopes)
-    slopes, delays = np.asarray(slopes)[order], np.asarray(delays)[order]
-    if np.any(np.diff(slopes) <= 0):
-        raise BlockError(f"{name}: two staircase levels give one slope at Vref, so the delay is no function of it")
-    return model.Curve.checked(name, slopes, delays)
+    time from release to that crossing, one point for each staircase level."""
+    order = np.argsort(times)
+    times, delays = np.asarray(times)[order], np.asarray(delays)[order]
+    if np.any(np.diff(times) <= 0):
+        raise BlockError(f"{name}: two staircase levels reach Vref at one time")
+    return model.Curve.checked(name, times, delays)
 
 
 def trim_timing(run, cycles, volts, half, level):

@@ -4,9 +4,14 @@
 """Each half holds V0 = held(u) at X after charge sharing, where u is its
 input at S1's sampling instant, and then ramps with dV/dt = I(V, t) / Ceq(V)
 to the reference level Vref, where the sensing chain adds a delay that
-follows the slope there:
+follows the state of the ramp there:
 
-    t(u) = integral from V0 to Vref of Ceq(V) / I(V, t) dV + chain(I / Ceq at Vref)
+    t(u) = T(u) + chain(T(u)),  T(u) = integral from V0 to Vref of Ceq(V) / I(V, t) dV
+
+The chain's delay is taken against the time T at Vref rather than the slope
+I / Ceq there. Both fall with the input, but the slope stops changing at the
+largest inputs while the delay does not, so a curve against the slope is
+too steep there to be read.
 
 The P half takes u = 0.6 V + vin / 2 and the N half 0.6 V - vin / 2, and
 dt = t(OUTN) - t(OUTP)."""
@@ -149,7 +154,9 @@ class Half:
     ceq      Ceq against V at X, one curve for each input level
     charge   charge that the source has delivered into X against the time
              since release, one curve for each input level
-    chain    delay from Vref at X to the output edge, against the slope there
+    chain    delay from Vref at X to the output edge, against the time from
+             release to Vref, which sets both the slope at Vref and how far
+             the source has run
     delay    (tau1, tau2) of S1's input-dependent sampling instant,
              tau = tau1 (u - 0.6 V) + tau2 (u - 0.6 V)^2
 
@@ -192,7 +199,8 @@ class Half:
         sampling instant and their held values (static ones if not given)."""
         inputs = np.atleast_1d(np.asarray(inputs, float))
         starts = self.held(inputs) if starts is None else np.atleast_1d(np.asarray(starts, float))
-        return self.ramp_time(inputs, starts) + self.chain(self.slope(inputs, starts))
+        times = self.ramp_time(inputs, starts)
+        return times + self.chain(times)
 
     def sampled(self, sine, times):
         """Inputs at the sampling instants, moved by the input-dependent
@@ -332,15 +340,15 @@ def ideal(half, term, low, dynamic=None):
         return replace(half, charge=steady(half.charge)), dynamic
     if term == "chain":
         middle = np.array([COMMON_MODE])
-        slope = half.slope(middle, half.held(middle))
-        return replace(half, chain=half.chain.flat(float(half.chain(slope)[0]))), dynamic
+        time = half.ramp_time(middle, half.held(middle))
+        return replace(half, chain=half.chain.flat(float(half.chain(time)[0]))), dynamic
     raise ModelError(f"no term {term}")
 
 
 def steady(charge):
     """The charge family of one constant current, the mean over every curve."""
     current = np.mean([(curve.y[-1] - curve.y[0]) / (curve.x[-1] - curve.x[0]) for curve in charge.curves])
-    return Family(charge.name, charge.levels, tuple(Curve(curve.name, curve.x, current * curve.x)
+    return Family(charge.name, charge.levels, tuple(Curve(curve.name, 2 * curve.x, 2 * current * curve.x)
                                                     for curve in charge.curves))
 
 
