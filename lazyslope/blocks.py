@@ -43,7 +43,6 @@ PORTS = ["PROBE_XP", "PROBE_YP", "PROBE_AP", "PROBE_XN", "PROBE_YN", "PROBE_AN",
 VREF = 0.40
 
 # instants in a cycle, after CLK rises
-SAMPLED_AT = 0.17e-9           # A, after S1 opens and before S2 closes
 HELD_AT = 1.0e-9               # X, charge sharing settled, before PH2 falls
 TEST_ON = 0.35e-9              # test current into X
 TEST_OFF = 1.35e-9

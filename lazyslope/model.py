@@ -73,11 +73,6 @@ class Curve:
         high = self.y[-1] + (at - self.x[-1]) * (self.y[-1] - self.y[-2]) / (self.x[-1] - self.x[-2])
         return np.where(at < self.x[0], low, np.where(at > self.x[-1], high, inside))
 
-    def inverse(self, values):
-        if np.any(np.diff(self.y) <= 0):
-            raise ModelError(f"{self.name}: not increasing, so it has no inverse")
-        return Curve(self.name, self.y, self.x)(values)
-
     def line(self):
         """Least-squares straight line through the curve."""
         slope, offset = np.polyfit(self.x, self.y, 1)
@@ -350,8 +345,3 @@ def steady(charge):
     current = np.mean([(curve.y[-1] - curve.y[0]) / (curve.x[-1] - curve.x[0]) for curve in charge.curves])
     return Family(charge.name, charge.levels, tuple(Curve(curve.name, 2 * curve.x, 2 * current * curve.x)
                                                     for curve in charge.curves))
-
-
-def held_noise(capacitance, temperature):
-    """rms voltage of kT/C."""
-    return np.sqrt(BOLTZMANN * temperature / capacitance)
