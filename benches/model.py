@@ -239,10 +239,12 @@ def main():
                 theirs = records[number]["halves"][half]
                 error = (own - own.mean()) - (theirs - theirs.mean())
                 for (order, mine), other in zip(harmonics(own).items(), harmonics(theirs).values()):
-                    print(f"h{order}_{half}_r{number}_db = {mine:.2f} model, {other:.2f} transistor", file=sys.stderr)
+                    print(f"harmonic {order} of {half}, range {number}: model {mine:.2f} dB, transistor {other:.2f} dB",
+                      file=sys.stderr)
                 print(f"half_error_{half}_r{number}_ps = {np.sqrt(np.mean(error ** 2)) * 1e12:.4f}")
             for (order, own), theirs in zip(harmonics(predicted).items(), harmonics(transistor).values()):
-                print(f"h{order}_r{number}_db = {own:.2f} model, {theirs:.2f} transistor", file=sys.stderr)
+                print(f"harmonic {order} of dt, range {number}: model {own:.2f} dB, transistor {theirs:.2f} dB",
+                      file=sys.stderr)
             error = (predicted - predicted.mean()) - (transistor - transistor.mean())
             print(f"dt_error_r{number}_ps = {np.sqrt(np.mean(error ** 2)) * 1e12:.4f}")
         write_dt(folder / f"dt_r{number}.csv", vin, transistor, predicted)

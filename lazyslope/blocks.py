@@ -181,7 +181,15 @@ def pulses(windows, value):
 
 
 def staircase_levels(span):
-    return OVERRANGE * span / 2 * np.linspace(-1, 1, STAIRCASE)
+    """Levels from the middle outwards, alternately above and below it.
+    Each level then follows one near its mirror image, as a sample of the
+    near-Nyquist record does, so that both halves see the same history.
+    In rising order the P half read about 1 ps of curvature that the N
+    half did not (run model/run6), which the record does not show."""
+    levels = OVERRANGE * span / 2 * np.linspace(-1, 1, STAIRCASE)
+    middle = STAIRCASE // 2
+    order = [middle] + [middle + sign * step for step in range(1, middle + 1) for sign in (1, -1)]
+    return levels[order]
 
 
 # ----------------------------------------------------------------------
@@ -197,7 +205,8 @@ def held_layout(span):
     highest staircase levels, a few settling cycles, the staircase and the
     sine record."""
     levels = staircase_levels(span)
-    tests = [(LEAD + 1 + index, levels[level]) for index, level in enumerate((0, len(levels) // 2, -1))]
+    chosen = (np.min(levels), 0.0, np.max(levels))
+    tests = [(LEAD + 1 + index, levels[np.argmin(np.abs(levels - value))]) for index, value in enumerate(chosen)]
     stairs = [(tests[-1][0] + 1 + SETTLE_CYCLES + index, volts) for index, volts in enumerate(levels)]
     first = stairs[-1][0] + 2
     return stairs, tests, first
