@@ -215,7 +215,7 @@ def held_layout(span):
 def run_held(at, range_number, step=HELD_STEP):
     span = testbench.RANGES[range_number]["span"]
     stairs, tests, first = held_layout(span)
-    stimulus = testbench.Stimulus(PERIOD, stairs + tests, sine_amplitude=span / 2,
+    stimulus = testbench.Stimulus(PERIOD, sorted(tests + stairs), sine_amplitude=span / 2,
                                   sine_frequency=model.SIGNAL_BIN / model.RECORD / PERIOD,
                                   sine_start=(first - 1.32) * PERIOD)
     end = (first + model.RECORD) * PERIOD
