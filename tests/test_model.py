@@ -239,3 +239,10 @@ def test_block_curves_recover_a_known_converter():
     assert halves["p"].crossing(between) == pytest.approx(expected, abs=0.2e-12)
     assert record["p"]["instant"][0] == pytest.approx(0.1e-9, abs=0.5e-12)
     assert abs(record["p"]["instant"][1]) < 0.1e-12
+
+
+def test_held_run_cycles_do_not_overlap():
+    stairs, tests, first = blocks.held_layout(SPAN)
+    cycles = [cycle for cycle, _ in sorted(tests + stairs)]
+    assert len(set(cycles)) == len(cycles) and cycles[-1] < first
+    assert sorted(level for _, level in tests) == [min(l for _, l in stairs), 0.0, max(l for _, l in stairs)]
