@@ -202,8 +202,10 @@ def ramp_layout(span):
 
 def held_layout(span):
     """Cycles of the held run: test-current cycles at the lowest, middle and
-    highest staircase levels, a few settling cycles, the staircase and the
-    sine record."""
+    highest staircase levels, a few settling cycles at zero input, the
+    staircase and the sine record. A held value moves by about 0.6% of the
+    previous input, so a staircase that started after the highest test
+    level read 1.5 mV low in one half at zero input (run model/run7)."""
     levels = staircase_levels(span)
     chosen = (np.min(levels), 0.0, np.max(levels))
     tests = [(LEAD + 1 + index, levels[np.argmin(np.abs(levels - value))]) for index, value in enumerate(chosen)]
@@ -215,7 +217,8 @@ def held_layout(span):
 def run_held(at, range_number, step=HELD_STEP):
     span = testbench.RANGES[range_number]["span"]
     stairs, tests, first = held_layout(span)
-    stimulus = testbench.Stimulus(PERIOD, sorted(tests + stairs), sine_amplitude=span / 2,
+    settle = [(tests[-1][0] + 1, 0.0)]
+    stimulus = testbench.Stimulus(PERIOD, sorted(tests + settle + stairs), sine_amplitude=span / 2,
                                   sine_frequency=model.SIGNAL_BIN / model.RECORD / PERIOD,
                                   sine_start=(first - 1.32) * PERIOD)
     end = (first + model.RECORD) * PERIOD

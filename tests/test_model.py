@@ -246,3 +246,4 @@ def test_held_run_cycles_do_not_overlap():
     cycles = [cycle for cycle, _ in sorted(tests + stairs)]
     assert len(set(cycles)) == len(cycles) and cycles[-1] < first
     assert sorted(level for _, level in tests) == [min(l for _, l in stairs), 0.0, max(l for _, l in stairs)]
+    assert tests[-1][0] + 1 + blocks.SETTLE_CYCLES == stairs[0][0]
