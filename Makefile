@@ -8,7 +8,7 @@ CORES   := $(shell nproc)
 CHECKS  := stress $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: typ test setup pytest checks stress signoff halving coupling codes gains thd500 margin crossings timing cases clean
+.PHONY: typ test setup pytest checks stress signoff halving coupling codes gains thd500 model margin crossings timing cases clean
 .PHONY: schematic schematic-convert schematic-offset schematic-trim power power-corners plots results
 
 # converter at typical
@@ -57,6 +57,10 @@ gains: layout
 
 thd500: layout
 	signoff sim $(CONFIG) convert500_r1 convert500_r2 --corner slow_cold,fast_hot --out build/thd500 -j 2
+
+# model bench with its transistor records, outside CI
+model: layout
+	signoff sim runs/model.toml model --corner typ --out build/model
 
 margin: layout
 	signoff sim $(CONFIG) margin --corner typ,slow_cold,fast_hot --out build/margin -j 3

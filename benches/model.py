@@ -251,6 +251,7 @@ def main():
         converter = model.Converter(halves["p"], halves["n"])
         levels, dt, inl, dnl = model.linearity(converter, span)
         write_linearity(folder / f"inl_r{number}.csv", levels, dt, inl, dnl)
+        print(f"gain_r{number}_ps_per_v = {measure.gain(levels, dt) * 1e12:.3f}")
         print(f"inl_r{number}_lsb = {np.max(np.abs(inl)):.4f}")
         print(f"dnl_r{number}_lsb = {np.max(np.abs(dnl)):.4f}")
 
