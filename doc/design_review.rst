@@ -366,3 +366,73 @@ extracted figures from runs on the drawn core.
      - ``tests/test_decks.py``: no deck defines a subcircuit twice, and
        with a drawn core the deck and the stress check take the extracted
        ``vtc_core``.
+   * - S10
+     - high
+     - A model fault in the charging path (a shorter source) is even order
+       and mostly cancels in dt, and in a drawn block a patch of the
+       schematic alone breaks LVS instead of moving the model.
+     - ``tests/faults/c2_y_side.patch`` takes the C2 bank with X and Y
+       swapped in ``ip/vtc_core.sp`` and the layout script alike, which puts
+       the range switch on Y (R1). DRC stayed clean and LVS matched (run
+       fault/c2y). At typ the switch keeps its gate drive, so convert_r2
+       moved by 0.5 dB only (-55.85 against -55.39 dB, runs fault/c2y and
+       fault/conv_r2_typ), while slow_cold fell to -43.96 dB. The bank no
+       longer loads Y, so the range-1 gain rises by about 23% at typ. The
+       fault is judged on the model's range-1 gain at code 000 from block
+       runs alone (row model_gain_r1 of the project, 304 to 336 ps/V):
+       320.0 ps/V clean and 392.7 ps/V with the patch, whose model THD also
+       fell from -60.0 to -49.3 dB (runs lead/mb_clean and lead/mb_fault).
+     - The fault's ``[[fault]]`` entry on model_gain_r1 (bench
+       model_blocks).
+   * - S11
+     - high
+     - The model bench repeats both transistor records in one thread, more
+       than 30 minutes with a converged step.
+     - The bench compares both ranges at gain code 000 with no search, and
+       runs the two records beside the block runs, three ngspice runs at a
+       time: 11.8 minutes of wall time and 33 CPU minutes (records 992 s,
+       held runs 610 s, ramp runs 365 s, ``.noise`` 10 s; run model/final).
+       With it CI would take about 250 CPU minutes, so it runs by
+       ``make model`` and the model rows stay listed. CI runs the short
+       entry (model_blocks, range 1, 552 CPU s) and its fault.
+     - The README's timing table; ``make model``.
+
+5. THD budget at typ
+====================
+
+The model bench (``make model``, run model/final, extracted core, gain code
+000) gives the THD below with one term of the model made ideal at a time.
+The model read -60.0 dB in range 1 and -54.2 dB in range 2, against -63.6
+and -55.6 dB on the transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Term made ideal
+     - Range 1
+     - Range 2
+   * - S1 sampling instant and on-resistance
+     - -69.5 dB
+     - -55.2 dB
+   * - alpha(V)
+     - -57.0 dB
+     - -55.0 dB
+   * - C(V) at X
+     - -39.3 dB
+     - -51.1 dB
+   * - I(V) of the source
+     - -28.2 dB
+     - -35.2 dB
+   * - Sensing chain
+     - -29.1 dB
+     - -45.6 dB
+
+C(V), I(V) and the sensing chain's delay are read from the same ramp runs,
+and their curvatures cancel in large part. Making one of them ideal alone
+breaks that cancellation and makes THD worse, so only the S1 and alpha rows
+rank causes. In range 1, an ideal S1 takes the model from -60.0 to -69.5 dB,
+so the sampling switch is the largest term. In range 2 an ideal S1 or alpha
+moves it by about 1 dB, and no single term dominates. The coupling between the halves is not in the model (make
+coupling reads about 0.5 ps, listed), and the time step is covered by the
+halving run, which moved THD by 0.12 dB (section 2).

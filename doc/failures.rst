@@ -389,7 +389,68 @@ Block benches named here were scratch decks, not kept in the project.
      - Open. Spacing the branch lanes and widening the enable path
        recovered 247 ps/V (first attempt). The next two are in section 1.
 
-6. Rows still open
+6. Model
+========
+
+The runs below are under build/model of the model's development, at typ on
+the extracted core. Runs 2 to 5 and 7 re-processed saved waves with the
+bench's own functions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Every block run was wrong in the first run: A rose to 1.19 V in PH2
+       and the ``.noise`` deck aborted (run1).
+     - The probe ports of the block copy were named yp and yn, the names of
+       the TDC load's outputs in the harness, and the noise source had no
+       AC value.
+     - Probe ports carry their own prefix, and the source takes ``ac 1``.
+   * - A forced ramp on X gave the sensing chain a delay that rose with
+       slope (264 to 442 ps from 0.22 to 0.52 V/ns), and the model read
+       -31.0 dB in range 1 (run3).
+     - The first stage already trips at 0.41 V at DC, so a ramp forced past
+       it does not load X as the source does.
+     - The chain's delay is read in operation from the source-on staircase,
+       against a reference level of 0.40 V just under that trip point.
+   * - The held run kept about 15% of the previous X (model -41.7 dB in
+       range 1, run4).
+     - With the source off, the source's drain kept the last X.
+     - X is clamped to 0.56 V at the end of each PH2 of the held run.
+   * - The chain taken against slope gave a DNL of 8.6 LSB and -36.7 dB
+       (run5).
+     - The curve was ill-conditioned at the largest inputs.
+     - The chain is taken against the time from release to the reference
+       level.
+   * - Edge times of the transistor record drifted 3 ps over the first 16
+       samples, and a rising staircase gave the halves 1 ps of different
+       curvature (run6, model -42.5 and -46.9 dB).
+     - The bias legs were still settling after a 6-cycle lead-in, and each
+       level of a rising staircase followed a lower one.
+     - A 24-cycle lead-in at free steps before the record, and staircases
+       that go out from the middle, alternating above and below.
+   * - The held run's levels were out of time order, so the Ceq test
+       cycles were not at their intended inputs (run7, -48.2 and
+       -53.1 dB).
+     - The levels were listed by value, not by time.
+     - Levels in time order (final run: -60.0 and -54.2 dB against
+       -63.6 and -55.6 dB on the transistors).
+   * - Cubic interpolation of the block curves read -58.6 dB in range 1
+       (run8).
+     - Not found.
+     - Not kept.
+   * - The model's planted fault, the C2 section on its Y side, moved
+       range-2 THD at typ by 0.5 dB only (runs fault/c2y and
+       fault/conv_r2_typ).
+     - At typ the range switch keeps its gate drive as Y rises. It opens
+       only at slow_cold, where THD falls to -44.0 dB.
+     - The fault is judged on the model's range-1 gain, which the
+       swapped bank raises by about 23% at typ (design review, S10).
+
+7. Rows still open
 ==================
 
 .. list-table::
@@ -406,6 +467,13 @@ Block benches named here were scratch decks, not kept in the project.
      - Open after three attempts: spaced branch lanes and a wider enable
        path (section 5), a common-gate ramp PMOS and a lower leg current
        (section 1). Listed in ``signoff/pending``.
+   * - model_thd_r1: the model reads -60.0 dB against -63.6 dB on the
+       transistors, 3.6 dB apart (make model, run model/final).
+     - The model's HD4 and HD5 of dt (-72.6 and -67.9 dB against -91.8 and
+       -95.2 dB). An ideal S1 takes the model to -69.5 dB, so the fit of
+       the S1 sampling instant and the held run's memory of the previous
+       input (about 0.6%) are the first suspects.
+     - Open (listed).
    * - The range ratio at one code spans 1.94 to 2.08 on the extracted core.
      - The source wiring lowers the gain differently at each corner.
      - Open (listed). The C2 trim is set against the present wiring.

@@ -169,6 +169,13 @@ The design-review runs are make targets outside CI, recorded in
 | `make codes` | THD at every coarse gain code at typ |
 | `make margin` | the latest output edge against the fall of PH2 at the three corners |
 | `make crossings` | trim, start-up and convert benches at the crossing corners |
+| `make model` | the model bench with its transistor records at typ (`runs/model.toml`) |
+| `make gains` | the gain at every coarse code in both ranges at the three corners |
+| `make thd500` | the 500 MS/s records at slow_cold and fast_hot |
+| `make schematic` | the main benches on the schematic core at the three corners |
+| `make power` | the supply current of each block and the phase timing at typ |
+| `make results` | the README's results table and the datasheet's tables from a sign-off run |
+| `make plots` | the datasheet's plots |
 | `make timing` | CPU seconds of each bench at typ |
 
 ## 5. Bench run time
