@@ -102,17 +102,18 @@ SIGNOFF_NAME   ?= the sign-off run
 SCHEMATIC_RUNS ?= build/schematic/convert build/schematic/offset $(foreach corner,typ slow_cold fast_hot,build/schematic/trim_$(corner))
 CROSSING_RUNS  ?= build/crossings build/trim2/cross
 GAINS_RUN      ?= build/gains
+MODEL_RUN      ?= build/model
 POWER_RUN      ?= build/power build/power_slow_cold build/power_fast_hot
 PLOTS_SKIP     ?=
 
 results:
 	$(PYTHON) tools/results_table.py --out $(SIGNOFF_RUN) --name "$(SIGNOFF_NAME)" --readme README.md \
 	  --rst doc/tables --schematic $(SCHEMATIC_RUNS) --crossings $(CROSSING_RUNS) \
-	  --gains $(GAINS_RUN) --power $(POWER_RUN)
+	  --gains $(GAINS_RUN) --model $(MODEL_RUN) --power $(POWER_RUN)
 
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib numpy
-	$(PYTHON) tools/plots.py --run $(SIGNOFF_RUN) --gains $(GAINS_RUN) $(addprefix --skip ,$(PLOTS_SKIP))
+	$(PYTHON) tools/plots.py --run $(SIGNOFF_RUN) --gains $(GAINS_RUN) --model $(MODEL_RUN)/spec/model/typ $(addprefix --skip ,$(PLOTS_SKIP))
 
 timing:
 	$(PYTHON) tools/bench_times.py

@@ -446,7 +446,7 @@ BUDGET = re.compile(r"^budget_(\w+)_r([12])_db$")
 
 
 def model_rst(arguments):
-    runs = run_folders(arguments.out, "model", "typ")
+    runs = run_folders(arguments.model or arguments.out, "model", "typ")
     figures = printed(runs[0]) if runs else {}
     body = [[name, f"{figures[key]:g}" if key in figures else PENDING, unit, f"``{key}``"]
             for key, name, unit in MODEL]
@@ -454,7 +454,7 @@ def model_rst(arguments):
     body += [["Jitter, estimate from .noise", f"{figures[key]:g}", "", f"``{key}``"] for key in jitter]
     if not jitter:
         body.append(["Jitter, estimate from .noise", PENDING, "ps", ""])
-    where = f"run folder ``{label(runs[0])}``" if runs else f"no model run in ``{label(arguments.out)}`` yet"
+    where = f"run folder ``{label(runs[0])}``" if runs else f"no model run in ``{label(arguments.model or arguments.out)}`` yet"
     intro = (f"The model bench (``model``) printed the figures below at typ ({where}). Every figure that "
              "includes noise uses the jitter estimate from .noise and is itself an estimate.")
     lines = [intro, ""] + list_table(["Figure", "Value", "Unit", "Printed as"], body, [45, 15, 10, 30])
@@ -534,6 +534,7 @@ def main():
     parser.add_argument("--schematic", nargs="*", default=[], help="schematic runs (signoff sim --schematic)")
     parser.add_argument("--crossings", nargs="*", default=[], help="runs at the crossing corners")
     parser.add_argument("--gains", help="the gain-code run (make gains)")
+    parser.add_argument("--model", help="the model run (make model; default: the signoff run)")
     parser.add_argument("--power", nargs="*", default=[], help="power runs, typ first (make power, make power-corners)")
     parser.add_argument("--core", help="the signoff run of the drawn core (default: beside --out)")
     parser.add_argument("--stress", help="the stress run (default: build/stress of the same tree)")
