@@ -409,15 +409,21 @@ from .noise go into the SNDR, never into the THD. ngspice has no periodic
 noise analysis and its devices are silent in transient, so every figure
 that holds noise is an estimate.
 
-The model bench (``model``) runs the block runs, the model and the
-transistor records at gain code 000 in each range, and prints the figures
-below. The rows model_thd_r1 and model_thd_r2 hold the model's THD to
-within 3 dB of the transistors at typ, and model_sndr is a stretch row.
+The model bench (``model``, run by ``make model`` from
+``runs/model.toml``) runs the block runs, the model and the transistor
+records at gain code 000 in each range, and prints the figures below. The
+rows model_thd_r1 and model_thd_r2 hold the model's THD to within 3 dB of
+the transistors at typ, and model_sndr is a stretch row. The bench takes
+about 33 CPU minutes, so it runs outside CI for now and its rows stand in
+the pending list. CI runs the short entry ``model_blocks``, the block runs
+and the model of range 1 without the records, whose gain at code 000 the
+row model_gain_r1 holds to the specification's window. The model's planted
+fault (the C2 bank with X and Y swapped) is judged on that row.
 
 .. include:: tables/model.rst
 
 The spectrum of the transistor record of convert_r1 at typ is drawn below,
-with the model's record beside it once the model bench has written it.
+with the model's record of the model bench beside it.
 
 .. image:: spectrum_r1.png
    :alt: dt spectrum of the range-1 record at typ

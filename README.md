@@ -219,8 +219,13 @@ gain by up to 30% and widens its spread over the corners beyond the reach
 of the coarse path. Three attempts are recorded in `doc/failures.rst`. A
 common-gate PMOS in the ramp path met both gain rows at every corner, but
 it took the source units out of saturation and the untrimmed offset to
-46.6 ps, so it was not kept. The Python model of errors and noise, the
-model fault and the datasheet are not built yet.
+46.6 ps, so it was not kept. The model bench (`make model`) agrees with
+the transistors within 3 dB in range 2 but not in range 1 (+3.6 dB), and it
+runs outside CI, because with it CI would take about 250 CPU minutes.
+
+The datasheet is `doc/datasheet.rst`. Its tables and the results table
+above are written by `make results` from one sign-off run, and its plots by
+`make plots`.
 
 ## 7. Files
 
