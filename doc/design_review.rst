@@ -391,7 +391,7 @@ extracted figures from runs on the drawn core.
      - The bench compares both ranges at gain code 000 with no search, and
        runs the two records beside the block runs, three ngspice runs at a
        time: 11.8 minutes of wall time and 33 CPU minutes (records 992 s,
-       held runs 610 s, ramp runs 365 s, ``.noise`` 10 s; run model/final).
+       held runs 610 s, ramp runs 365 s, ``.noise`` 10 s; run model).
        With it CI would take about 250 CPU minutes, so it runs by
        ``make model`` and the model rows stay listed. CI runs the short
        entry (model_blocks, range 1, 552 CPU s) and its fault.
@@ -400,7 +400,7 @@ extracted figures from runs on the drawn core.
 5. THD budget at typ
 ====================
 
-The model bench (``make model``, run model/final, extracted core, gain code
+The model bench (``make model``, run model, extracted core, gain code
 000) gives the THD below with one term of the model made ideal at a time.
 The model read -60.0 dB in range 1 and -54.2 dB in range 2, against -63.6
 and -55.6 dB on the transistors.

@@ -468,7 +468,7 @@ bench's own functions.
        path (section 5), a common-gate ramp PMOS and a lower leg current
        (section 1). Listed in ``signoff/pending``.
    * - model_thd_r1: the model reads -60.0 dB against -63.6 dB on the
-       transistors, 3.6 dB apart (make model, run model/final).
+       transistors, 3.6 dB apart (make model, run model).
      - The model's HD4 and HD5 of dt (-72.6 and -67.9 dB against -91.8 and
        -95.2 dB). An ideal S1 takes the model to -69.5 dB, so the fit of
        the S1 sampling instant and the held run's memory of the previous

@@ -62,9 +62,9 @@ code 100 (untrimmed) or after the trim search.
 | bootstrap_settle | at most 10 cycles | 3 | 4 | 3 | met |
 | power_r1 | at most 2.5 mW | 2.2349 |  |  | met |
 | power_r2 | at most 2.5 mW | 2.254 |  |  | met |
-| model_thd_r1 | at least -3, at most 3 dB |  |  |  | pending |
-| model_thd_r2 | at least -3, at most 3 dB |  |  |  | pending |
-| model_sndr | at least 40 dB |  |  |  | stretch, not met |
+| model_thd_r1 | at least -3, at most 3 dB | pending |  |  | pending |
+| model_thd_r2 | at least -3, at most 3 dB | pending |  |  | pending |
+| model_sndr | at least 40 dB | pending |  |  | stretch, pending |
 | thd_500_r1 | at most -45 dB | -51.826 |  |  | stretch, met |
 | thd_500_r2 | at most -45 dB | -55.884 |  |  | stretch, met |
 
