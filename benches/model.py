@@ -66,25 +66,37 @@ def build(at, range_number, held_run, ramp_run):
     for half, sign in blocks.HALVES.items():
         node = f"v(x{half})"
         inputs = blocks.half_inputs(sign, [level for _, level in stairs])
-        held_curve = blocks.held_curve(f"held {half}", inputs, blocks.read_at(held.waves, node, stair_cycles,
-                                                                               blocks.HELD_AT))
+
+        # Both staircases remember the previous level, and their order puts
+        # a step between the levels above and below the middle that a
+        # near-Nyquist record does not see. Left in, it gave range 1 fourth
+        # and fifth harmonics of dt near -70 dB that the transistors do not
+        # show (run model2/reprocess). Each staircase is read as if every
+        # level followed its mirror image.
+        readings = blocks.read_at(held.waves, node, stair_cycles, blocks.HELD_AT)
+        readings, held_memory = blocks.without_memory(f"held {half}", inputs, readings,
+                                                      blocks.mirror_deviation(stairs, sign), blocks.HELD_DEGREE)
+        held_curve = blocks.held_curve(f"held {half}", inputs, readings)
+        ramp_inputs = blocks.half_inputs(sign, [level for _, level in ramp_stairs])
+        edges, edge_memory = blocks.without_memory(f"edges {half}", ramp_inputs, outputs[half],
+                                                   blocks.mirror_deviation(ramp_stairs, sign), blocks.EDGE_DEGREE)
+
         ceq = blocks.ceq_family(f"ceq {half}", held, tests, stairs, sign)
         charge = blocks.charge_family(f"charge {half}", ceq, sign, ramp, ramp_stairs, held, stairs, volts)
+        tail = blocks.tail_family(f"tail {half}", sign, ramp, ramp_stairs, held, stairs, volts)
         measured = blocks.read_at(held.waves, node, record_cycles, blocks.HELD_AT)
         (tau0, tau1, tau2), residual = model.fit_instant(held_curve, measured, sign, span / 2, omega, times)
 
-        # The chain's delay is taken from the model's own Vref crossing, so
-        # that the tail of charge sharing, still moving X when a large input
-        # reaches Vref, is counted once.
+        # chain from the model's own Vref crossing
         ramp_only = model.Half(half, held_curve, ceq, charge, model.Curve("none", np.array([0.0, 1.0]), np.zeros(2)),
-                               blocks.VREF, (tau1, tau2))
-        starts = held_curve(inputs)
-        reached = ramp_only.ramp_time(inputs, starts)
-        chain = blocks.chain_curve(f"chain {half}", reached, outputs[half] - reached)
+                               blocks.VREF, (tau1, tau2), tail)
+        reached = ramp_only.ramp_time(ramp_inputs, held_curve(ramp_inputs))
+        chain = blocks.chain_curve(f"chain {half}", reached, edges - reached)
         halves[half] = replace(ramp_only, chain=chain)
         nominal = model.COMMON_MODE + sign * span / 4 * np.sin(omega * (times + tau0))
         record[half] = {"inputs": nominal, "held": measured, "dynamic": measured - held_curve(nominal),
-                        "instant": (tau0, tau1, tau2), "residual": residual}
+                        "instant": (tau0, tau1, tau2), "residual": residual,
+                        "memory": (held_memory, edge_memory)}
     return halves, record, times
 
 
@@ -226,6 +238,9 @@ def main():
             print(f"s1_tau1_{half}_r{number}_ps_per_v = {tau1 * 1e12:.4f}")
             print(f"s1_tau2_{half}_r{number}_ps_per_v2 = {tau2 * 1e12:.4f}")
             print(f"s1_fit_residual_{half}_r{number}_uv = {record[half]['residual'] * 1e6:.2f}")
+            held_memory, edge_memory = record[half]["memory"]
+            print(f"held_memory_{half}_r{number}_pct = {held_memory * 100:.4f}")
+            print(f"edge_memory_{half}_r{number}_ps_per_v = {edge_memory * 1e12:.4f}")
         for term, figure in budget(halves, record).items():
             print(f"budget_{term}_r{number}_db = {figure:.3f}")
         transistor = [None] * model.RECORD

@@ -51,6 +51,8 @@ TEST_CURRENT = 100e-6
 
 STAIRCASE = 17                 # static levels, 4% past full scale on each side
 OVERRANGE = 1.04
+HELD_DEGREE = 5                # smooth part of the held staircase in the memory fit
+EDGE_DEGREE = 6                # and of the output edges, which bend more
 CLAMP_ON = 1.05e-9             # X clamped after the held value is read, until PH1
 CLAMP_OFF = 1.45e-9
 CLAMP_LEVEL = VREF + 0.16      # about where the source stops X at typ
@@ -190,6 +192,31 @@ def staircase_levels(span):
     middle = STAIRCASE // 2
     order = [middle] + [middle + sign * step for step in range(1, middle + 1) for sign in (1, -1)]
     return levels[order]
+
+
+def mirror_deviation(stairs, sign, before=0.0):
+    """For each staircase cycle, the half input of the cycle before less the
+    mirror image of its own, which a near-Nyquist record sample follows. In
+    this order every level above the middle follows a level one step short
+    of its mirror, and every level below follows its own mirror."""
+    levels = np.array([level for _, level in stairs])
+    cycles = np.array([cycle for cycle, _ in stairs])
+    if np.any(np.diff(cycles) != 1):
+        raise BlockError("the staircase cycles are not consecutive")
+    return sign * (np.concatenate([[before], levels[:-1]]) + levels) / 2
+
+
+def without_memory(name, inputs, values, deviation, degree):
+    """Staircase readings as they would be after the mirror image of each
+    level, and the memory itself (reading per volt of deviation). The
+    readings are fitted by a polynomial of the input and a term in the
+    deviation, and that term is taken out."""
+    inputs, values = np.asarray(inputs, float), np.asarray(values, float)
+    if inputs.size < degree + 3:
+        raise BlockError(f"{name}: {inputs.size} staircase levels cannot carry a fit of degree {degree}")
+    basis = np.column_stack([np.vander(inputs - model.COMMON_MODE, degree + 1), deviation])
+    fit, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return values - fit[-1] * deviation, float(fit[-1])
 
 
 # ----------------------------------------------------------------------
@@ -357,6 +384,26 @@ def charge_family(name, ceq, sign, ramp, ramp_stairs, held, held_stairs, volts):
     return model.Family.checked(name, levels, [curves[level] for level in levels])
 
 
+def tail_family(name, sign, ramp, ramp_stairs, held, held_stairs, volts):
+    """X of the source-off run less its held value, against the time since
+    the release of the same level's source-on cycle: the charge sharing
+    that is still under way while the source ramps X."""
+    half = "p" if sign > 0 else "n"
+    released = releases(ramp.waves, [cycle for cycle, _ in ramp_stairs], volts)
+    since = np.arange(0.0, PERIOD * 0.5, 2e-12)
+    time, volts_x = held.waves["time"], held.waves[f"v(x{half})"]
+    curves = {}
+    for (cycle, level), (quiet, other), release in zip(ramp_stairs, held_stairs, released):
+        if level != other:
+            raise BlockError(f"{name}: the ramp and held staircases differ")
+        u = float(half_inputs(sign, level))
+        sharing = np.interp(quiet * PERIOD + (release - cycle * PERIOD) + since, time, volts_x)
+        settled = np.interp(quiet * PERIOD + HELD_AT, time, volts_x)
+        curves[u] = model.Curve.checked(f"{name} at {u:.3f} V", since, sharing - settled)
+    levels = sorted(curves)
+    return model.Family.checked(name, levels, [curves[level] for level in levels])
+
+
 def crossings_by_half(waves, cycles, volts):
     """Output edge of each half after the PH2 edge of its cycle, and dt."""
     released = releases(waves, cycles, volts)
@@ -375,12 +422,15 @@ def crossings_by_half(waves, cycles, volts):
 
 def chain_curve(name, times, delays):
     """Delay from the model's Vref crossing to the output edge against the
-    time from release to that crossing, one point for each staircase level."""
+    time from release to that crossing, one point for each staircase level.
+    Its slope falls from about 0.9 to under 0.1 across range 1 at typ, so
+    straight lines between the levels sat up to 0.1 ps off the curve
+    (run model2/reprocess), and it is joined by a cubic spline instead."""
     order = np.argsort(times)
     times, delays = np.asarray(times)[order], np.asarray(delays)[order]
     if np.any(np.diff(times) <= 0):
         raise BlockError(f"{name}: two staircase levels reach Vref at one time")
-    return model.Curve.checked(name, times, delays)
+    return model.Curve.checked(name, times, delays).smooth()
 
 
 def trim_timing(run, cycles, volts, half, level):

@@ -6,7 +6,11 @@ input at S1's sampling instant, and then ramps with dV/dt = I(V, t) / Ceq(V)
 to the reference level Vref, where the sensing chain adds a delay that
 follows the state of the ramp there:
 
-    t(u) = T(u) + chain(T(u)),  T(u) = integral from V0 to Vref of Ceq(V) / I(V, t) dV
+    t(u) = T(u) + chain(T(u)),  Q(T) = integral from V0 + tail(T) to Vref of Ceq(V) dV
+
+Q(T) is the charge that the source has delivered by the time T since
+release, and tail(T) is what is left of charge sharing on X at that time
+(about 2 mV at typ when a mid-scale input reaches Vref).
 
 The chain's delay is taken against the time T at Vref rather than the slope
 I / Ceq there. Both fall with the input, but the slope stops changing at the
@@ -30,6 +34,7 @@ NOISE_RECORD = 4096
 NOISE_BIN = 1985
 SEED = 1
 SECANT = 10e-3
+TAIL_PASSES = 6
 
 
 class ModelError(Exception):
@@ -81,6 +86,45 @@ class Curve:
     def flat(self, value=None):
         return Curve(self.name, self.x, np.full_like(self.y, np.mean(self.y) if value is None else value))
 
+    def smooth(self):
+        return Spline.through(self)
+
+
+@dataclass(frozen=True)
+class Spline(Curve):
+    """Natural cubic spline through the points of a curve, straight beyond its ends."""
+
+    bend: np.ndarray = None
+
+    @classmethod
+    def through(cls, curve):
+        x, y = curve.x, curve.y
+        if x.size < 3:
+            return cls(curve.name, x, y, np.zeros_like(y))
+        width = np.diff(x)
+        slopes = np.diff(y) / width
+        matrix = np.zeros((x.size, x.size))
+        right = np.zeros(x.size)
+        matrix[0, 0] = matrix[-1, -1] = 1.0
+        for index in range(1, x.size - 1):
+            matrix[index, index - 1:index + 2] = [width[index - 1], 2 * (width[index - 1] + width[index]), width[index]]
+            right[index] = 6 * (slopes[index] - slopes[index - 1])
+        return cls(curve.name, x, y, np.linalg.solve(matrix, right))
+
+    def __call__(self, at):
+        at = np.asarray(at, float)
+        x, y, bend = self.x, self.y, self.bend
+        index = np.clip(np.searchsorted(x, at) - 1, 0, x.size - 2)
+        width = x[index + 1] - x[index]
+        offset = np.clip(at, x[0], x[-1]) - x[index]
+        slope = (y[index + 1] - y[index]) / width - width * (2 * bend[index] + bend[index + 1]) / 6
+        inside = (y[index] + slope * offset + bend[index] / 2 * offset ** 2
+                  + (bend[index + 1] - bend[index]) / (6 * width) * offset ** 3)
+        first = (y[1] - y[0]) / (x[1] - x[0]) - (x[1] - x[0]) * (2 * bend[0] + bend[1]) / 6
+        last = (y[-1] - y[-2]) / (x[-1] - x[-2]) + (x[-1] - x[-2]) * (bend[-2] + 2 * bend[-1]) / 6
+        return np.where(at < x[0], y[0] + first * (at - x[0]),
+                        np.where(at > x[-1], y[-1] + last * (at - x[-1]), inside))
+
 
 @dataclass(frozen=True)
 class Family:
@@ -121,6 +165,11 @@ class Family:
         at = np.atleast_2d(at)
         return self.mix(np.stack([np.interp(at, curve.x, curve.y) for curve in self.curves]), level)
 
+    def integral(self, low, high, level):
+        """Integral of each sample's mixed curve from low to high."""
+        low, high = np.broadcast_arrays(np.atleast_1d(np.asarray(low, float)), np.atleast_1d(np.asarray(high, float)))
+        return self.mix(np.stack([area(curve, high) - area(curve, low) for curve in self.curves]), level)
+
     def inverse(self, values, level):
         """Abscissa at which each sample's mixed curve reaches its value."""
         values = np.atleast_1d(np.asarray(values, float))
@@ -135,6 +184,16 @@ class Family:
     def mean_over(self, low, high):
         points = np.linspace(low, high, POINTS)
         return float(np.mean([np.mean(np.interp(points, curve.x, curve.y)) for curve in self.curves]))
+
+
+def area(curve, at):
+    """Integral of a curve held flat beyond its ends, from its first point to at."""
+    x, y = curve.x, curve.y
+    steps = np.concatenate([[0.0], np.cumsum((y[1:] + y[:-1]) / 2 * np.diff(x))])
+    index = np.clip(np.searchsorted(x, at) - 1, 0, x.size - 2)
+    offset = np.clip(at, x[0], x[-1]) - x[index]
+    inside = steps[index] + y[index] * offset + (y[index + 1] - y[index]) / (2 * (x[index + 1] - x[index])) * offset ** 2
+    return inside + y[0] * np.minimum(at - x[0], 0.0) + y[-1] * np.maximum(at - x[-1], 0.0)
 
 
 # ----------------------------------------------------------------------
@@ -154,12 +213,16 @@ class Half:
              the source has run
     delay    (tau1, tau2) of S1's input-dependent sampling instant,
              tau = tau1 (u - 0.6 V) + tau2 (u - 0.6 V)^2
+    tail     X less its held value with the source off, against the time
+             since release, one curve for each input level
 
     The ramp is solved in charge, because the source starts at release
     while charge sharing is still settling, and the two add on X. The
     crossing comes when the source has delivered the integral of Ceq(V)
-    from V0 to Vref. With I(V, t) the derivative of the charge, that is
-    the integral of Ceq / I over V along the ramp."""
+    from where charge sharing has taken X by then, V0 + tail(T), to Vref.
+    T is found by a fixed number of passes, starting from no tail. With
+    I(V, t) the derivative of the charge, and no tail, that is the
+    integral of Ceq / I over V along the ramp."""
 
     name: str
     held: Curve
@@ -168,18 +231,23 @@ class Half:
     chain: Curve
     vref: float
     delay: tuple = (0.0, 0.0)
+    tail: Family = None
 
     def needed(self, inputs, starts, level=None):
         """Charge from V0 to level (Vref unless given) through Ceq(V)."""
         level = self.vref if level is None else level
         if np.any(starts >= self.vref):
             raise ModelError(f"{self.name}: a held value of {starts.max():.3f} V is at or above Vref {self.vref:.3f} V")
-        share = np.linspace(0.0, 1.0, POINTS)
-        volts = starts[:, None] + (level - starts)[:, None] * share[None, :]
-        return np.trapezoid(self.ceq(volts, inputs), volts, axis=1)
+        return self.ceq.integral(starts, level, inputs)
 
     def ramp_time(self, inputs, starts, level=None):
-        return self.charge.inverse(self.needed(inputs, starts, level), inputs)
+        times = self.charge.inverse(self.needed(inputs, starts, level), inputs)
+        if self.tail is None:
+            return times
+        for _ in range(TAIL_PASSES):
+            sharing = starts + self.tail(times[:, None], inputs)[:, 0]
+            times = self.charge.inverse(self.needed(inputs, sharing, level), inputs)
+        return times
 
     def slope(self, inputs, starts):
         """Slope at Vref, as a secant over SECANT on either side."""

@@ -111,6 +111,89 @@ def test_sampling_instant_is_fitted():
     assert residual < 1e-6
 
 
+def test_spline_keeps_its_points_and_straight_lines():
+    x = np.linspace(0.0, 1.0, 9)
+    line = model.Curve.checked("line", x, 3 * x - 1).smooth()
+    assert line(np.linspace(-0.5, 1.5, 41)) == pytest.approx(3 * np.linspace(-0.5, 1.5, 41) - 1, abs=1e-12)
+    bent = model.Curve.checked("bent", x, np.sin(3 * x)).smooth()
+    assert bent(x) == pytest.approx(np.sin(3 * x), abs=1e-12)
+
+
+def test_spline_follows_a_bend_closer_than_straight_lines():
+    x = np.linspace(0.0, 1.0, 9)
+    between = (x[1:] + x[:-1]) / 2
+    curve = model.Curve.checked("bent", x, np.sin(3 * x))
+    straight = np.max(np.abs(curve(between) - np.sin(3 * between)))
+    smooth = np.max(np.abs(curve.smooth()(between) - np.sin(3 * between)))
+    assert smooth < straight / 5
+
+
+def test_family_integral_of_a_known_curve():
+    volts = np.linspace(0.2, 0.6, 9)
+    rising = model.Curve.checked("c", volts, 100e-15 + 50e-15 * volts)
+    family = model.Family.checked("ceq", [0.3, 0.9], [rising, rising.flat(120e-15)])
+    low, high = np.array([0.25, 0.1, 0.5]), np.array([0.45, 0.3, 0.7])
+    exact = 100e-15 * (high - low) + 25e-15 * (high ** 2 - low ** 2)
+    exact[1] = 110e-15 * 0.1 + 100e-15 * 0.1 + 25e-15 * (0.3 ** 2 - 0.2 ** 2)
+    exact[2] = 100e-15 * 0.1 + 25e-15 * (0.6 ** 2 - 0.5 ** 2) + 130e-15 * 0.1
+    assert family.integral(low, high, np.full(3, 0.3)) == pytest.approx(exact, rel=1e-9)
+    assert family.integral(low, high, np.full(3, 0.9)) == pytest.approx(120e-15 * (high - low), rel=1e-9)
+
+
+def test_tail_counts_as_a_higher_start():
+    lift = 2e-3
+    volts = np.linspace(0.0, 1.0, 11)
+    flat = model.Family.checked("tail", [0.3, 0.9], [model.Curve.checked("t", volts, np.full_like(volts, lift))] * 2)
+    inputs = np.array([0.4, 0.6, 0.8])
+    plain = half("p")
+    lifted = model.Half("p", plain.held, plain.ceq, plain.charge, plain.chain, VREF, tail=flat)
+    assert lifted.ramp_time(inputs, plain.held(inputs)) == pytest.approx(
+        plain.ramp_time(inputs, plain.held(inputs) + lift), abs=1e-16)
+
+
+def test_spent_tail_changes_nothing():
+    since = np.array([0.0, 50e-12, 100e-12, 1e-9])
+    spent = model.Curve.checked("t", since, np.array([5e-3, 1e-3, 0.0, 0.0]))
+    family = model.Family.checked("tail", [0.3, 0.9], [spent] * 2)
+    inputs = np.array([0.4, 0.6, 0.8])
+    plain = half("p")
+    tailed = model.Half("p", plain.held, plain.ceq, plain.charge, plain.chain, VREF, tail=family)
+    assert tailed.crossing(inputs) == pytest.approx(plain.crossing(inputs), abs=1e-16)
+
+
+# staircase memory
+def staircase_readings(memory):
+    stairs = blocks.ramp_layout(SPAN)
+    deviation = blocks.mirror_deviation(stairs, 1.0)
+    inputs = blocks.half_inputs(1.0, [level for _, level in stairs])
+    smooth = ALPHA * inputs + 0.02 * (inputs - CM) ** 2 - 0.05 * (inputs - CM) ** 3
+    return inputs, smooth, smooth + memory * deviation, deviation
+
+
+def test_mirror_deviation_of_the_staircase_order():
+    stairs = [(10, 0.0), (11, 0.1), (12, -0.1), (13, 0.2), (14, -0.2)]
+    assert blocks.mirror_deviation(stairs, 1.0) == pytest.approx([0.0, 0.05, 0.0, 0.05, 0.0])
+    assert blocks.mirror_deviation(stairs, -1.0) == pytest.approx([0.0, -0.05, 0.0, -0.05, 0.0])
+
+
+@pytest.mark.parametrize("memory", [-0.004, 0.003])
+def test_memory_is_recovered_and_taken_out(memory):
+    inputs, smooth, readings, deviation = staircase_readings(memory)
+    cleaned, found = blocks.without_memory("held", inputs, readings, deviation, blocks.HELD_DEGREE)
+    assert found == pytest.approx(memory, rel=1e-6)
+    assert cleaned == pytest.approx(smooth, abs=1e-9)
+
+
+def test_staircase_with_a_gap_fails():
+    with pytest.raises(blocks.BlockError, match="not consecutive"):
+        blocks.mirror_deviation([(10, 0.0), (12, 0.1)], 1.0)
+
+
+def test_short_staircase_cannot_carry_the_memory_fit():
+    with pytest.raises(blocks.BlockError, match="cannot carry"):
+        blocks.without_memory("held", [0.5, 0.6, 0.7], [0.1, 0.2, 0.3], [0.0, 0.05, 0.0], blocks.HELD_DEGREE)
+
+
 # broken curves
 def test_missing_curve_fails():
     with pytest.raises(model.ModelError, match="two or more points"):
