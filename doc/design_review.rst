@@ -391,7 +391,9 @@ extracted figures from runs on the drawn core.
      - The bench compares both ranges at gain code 000 with no search, and
        runs the two records beside the block runs, three ngspice runs at a
        time: 11.8 minutes of wall time and 33 CPU minutes (records 992 s,
-       held runs 610 s, ramp runs 365 s, ``.noise`` 10 s; run model).
+       held runs 610 s, ramp runs 365 s, ``.noise`` 10 s; run model, 947,000
+       Newton iterations). The model agrees within 3 dB in both ranges
+       (-1.60 and -0.20 dB, run model2/final).
        With it CI would take about 250 CPU minutes, so it runs by
        ``make model`` and the model rows stay listed. CI runs the short
        entry (model_blocks, range 1, 552 CPU s) and its fault.
@@ -400,10 +402,10 @@ extracted figures from runs on the drawn core.
 5. THD budget at typ
 ====================
 
-The model bench (``make model``, run model, extracted core, gain code
-000) gives the THD below with one term of the model made ideal at a time.
-The model read -60.0 dB in range 1 and -54.2 dB in range 2, against -63.6
-and -55.6 dB on the transistors.
+The model bench (``make model``, run model2/final, extracted core, gain
+code 000) gives the THD below with one term of the model made ideal at a
+time. The model read -65.2 dB in range 1 and -55.8 dB in range 2, against
+-63.6 and -55.6 dB on the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -413,26 +415,27 @@ and -55.6 dB on the transistors.
      - Range 1
      - Range 2
    * - S1 sampling instant and on-resistance
-     - -69.5 dB
-     - -55.2 dB
+     - -64.4 dB
+     - -55.7 dB
    * - alpha(V)
-     - -57.0 dB
-     - -55.0 dB
+     - -66.1 dB
+     - -57.8 dB
    * - C(V) at X
-     - -39.3 dB
-     - -51.1 dB
+     - -39.7 dB
+     - -51.9 dB
    * - I(V) of the source
-     - -28.2 dB
-     - -35.2 dB
+     - -30.4 dB
+     - -33.9 dB
    * - Sensing chain
-     - -29.1 dB
-     - -45.6 dB
+     - -30.4 dB
+     - -44.7 dB
 
 C(V), I(V) and the sensing chain's delay are read from the same ramp runs,
 and their curvatures cancel in large part. Making one of them ideal alone
 breaks that cancellation and makes THD worse, so only the S1 and alpha rows
-rank causes. In range 1, an ideal S1 takes the model from -60.0 to -69.5 dB,
-so the sampling switch is the largest term. In range 2 an ideal S1 or alpha
-moves it by about 1 dB, and no single term dominates. The coupling between the halves is not in the model (make
+rank causes. An ideal alpha gains 0.9 dB in range 1 and 2.0 dB in range 2,
+and an ideal S1 changes neither range by more than 0.8 dB, so the THD that
+is left comes from the ramp, the capacitance at X and the sensing chain
+together. The coupling between the halves is not in the model (make
 coupling reads about 0.5 ps, listed), and the time step is covered by the
 halving run, which moved THD by 0.12 dB (section 2).

@@ -442,6 +442,19 @@ bench's own functions.
        (run8).
      - Not found.
      - Not kept.
+   * - The model read -60.0 dB in range 1 against -63.6 dB on the
+       transistors (+3.6 dB), with HD4 and HD5 of dt at -72.6 and -67.9 dB
+       against -91.8 and -95.2 dB (run model).
+     - Each staircase level above the middle followed a level one step
+       short of its mirror image, and the held run remembers about 0.3% of
+       the previous input, so the held curve had a step between its halves
+       that a record never sees. The model's ramp time also left out the
+       tail of the charge sharing (0.5 to 1.9 mV at Vref), and the chain's
+       delay was joined by straight lines.
+     - The memory term of each staircase is fitted and removed, the ramp
+       time starts from the held value plus the sharing tail, and the
+       chain is a cubic spline: -65.2 dB against -63.6 dB (-1.6 dB) and
+       -55.8 against -55.6 dB in range 2 (run model2/final).
    * - The model's planted fault, the C2 section on its Y side, moved
        range-2 THD at typ by 0.5 dB only (runs fault/c2y and
        fault/conv_r2_typ).
@@ -467,13 +480,6 @@ bench's own functions.
      - Open after three attempts: spaced branch lanes and a wider enable
        path (section 5), a common-gate ramp PMOS and a lower leg current
        (section 1). Listed in ``signoff/pending``.
-   * - model_thd_r1: the model reads -60.0 dB against -63.6 dB on the
-       transistors, 3.6 dB apart (make model, run model).
-     - The model's HD4 and HD5 of dt (-72.6 and -67.9 dB against -91.8 and
-       -95.2 dB). An ideal S1 takes the model to -69.5 dB, so the fit of
-       the S1 sampling instant and the held run's memory of the previous
-       input (about 0.6%) are the first suspects.
-     - Open (listed).
    * - The range ratio at one code spans 1.94 to 2.08 on the extracted core.
      - The source wiring lowers the gain differently at each corner.
      - Open (listed). The C2 trim is set against the present wiring.

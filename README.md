@@ -220,7 +220,7 @@ of the coarse path. Three attempts are recorded in `doc/failures.rst`. A
 common-gate PMOS in the ramp path met both gain rows at every corner, but
 it took the source units out of saturation and the untrimmed offset to
 46.6 ps, so it was not kept. The model bench (`make model`) agrees with
-the transistors within 3 dB in range 2 but not in range 1 (+3.6 dB), and it
+the transistors within 3 dB in both ranges (-1.6 and -0.2 dB at typ), but it
 runs outside CI, because with it CI would take about 250 CPU minutes.
 
 The datasheet is `doc/datasheet.rst`. Its tables and the results table
