@@ -292,7 +292,9 @@ extracted figures from runs on the drawn core.
        ends. That cut the trim search's Newton iterations by 15% with the
        same codes and residuals moved by under 0.07 ps (run lead/ts2, typ
        and slow_cold, 5 samples each), and moved convert_r1 at typ by
-       0.02 ps/V and 0.004 dB (run lead/cv2). This stays listed.
+       0.02 ps/V and 0.004 dB (run lead/cv2). With the model's short entry
+       and its fault, the clean-clone run of commit a91bac2 took 249.6 CPU
+       minutes and 40.7 minutes. This stays listed.
      - CI's own time and the README's timing table.
    * - S5
      - medium
@@ -382,6 +384,8 @@ extracted figures from runs on the drawn core.
        runs alone (row model_gain_r1 of the project, 304 to 336 ps/V):
        320.0 ps/V clean and 392.7 ps/V with the patch, whose model THD also
        fell from -60.0 to -49.3 dB (runs lead/mb_clean and lead/mb_fault).
+       With the final model the clean-clone CI run of commit a91bac2 read
+       320.1 ps/V, and 392.5 ps/V with the fault, which it caught.
      - The fault's ``[[fault]]`` entry on model_gain_r1 (bench
        model_blocks).
    * - S11
@@ -394,7 +398,7 @@ extracted figures from runs on the drawn core.
        held runs 610 s, ramp runs 365 s, ``.noise`` 10 s; run model, 947,000
        Newton iterations). The model agrees within 3 dB in both ranges
        (-1.60 and -0.20 dB, run model2/final).
-       With it CI would take about 250 CPU minutes, so it runs by
+       With it CI would take about 300 CPU minutes, so it runs by
        ``make model`` and the model rows stay listed. CI runs the short
        entry (model_blocks, range 1, 552 CPU s) and its fault.
      - The README's timing table; ``make model``.

@@ -40,7 +40,7 @@ converter simulates its extraction.
 ## 2. Results
 
 The table below gives every row of the specification at each corner on the
-extracted core, from the clean-clone CI run of commit 37f9fbf
+extracted core, from the clean-clone CI run of commit a91bac2
 (`signoff run signoff/lazyslope.toml`, 2026-12-21, 8 cores). It was printed by
 `tools/results_table.py` from that run's `spec/values.csv` and
 `report.json`. Gains are taken after the coarse search, and offsets at gain
@@ -50,12 +50,12 @@ code 100 (untrimmed) or after the trim search.
 |---|---|---|---|---|---|
 | function_typ | at least 64 cycles | 64 |  |  | met |
 | function | at least 64 cycles | 64 | 64 | 64 | met |
-| thd_r1 | at most -45 dB | -62.203 | -58.871 | -52.577 | met |
-| thd_r2 | at most -45 dB | -55.389 | -65.379 | -59.241 | met |
-| gain_r1 | at least 304, at most 336 ps/V | 321.153 | 312.665 | 301.49 | pending |
-| gain_r2 | at least 608, at most 672 ps/V | 669.28 | 652.203 | 593.905 | pending |
+| thd_r1 | at most -45 dB | -62.207 | -58.862 | -52.575 | met |
+| thd_r2 | at most -45 dB | -55.384 | -65.338 | -59.235 | met |
+| gain_r1 | at least 304, at most 336 ps/V | 321.129 | 312.657 | 301.479 | pending |
+| gain_r2 | at least 608, at most 672 ps/V | 669.227 | 652.185 | 593.873 | pending |
 | offset_untrimmed | at least -40, at most 40 ps | -30.1 to 38.3 (mean and 3 sigma, 30 samples) |  |  | met |
-| offset_trimmed | at least -4, at most 4 ps | -1.553 to 1.253 (5 samples) | -2.003 to 1.379 (5 samples) | -1.619 to 1.232 (5 samples) | met |
+| offset_trimmed | at least -4, at most 4 ps | -1.562 to 1.268 (5 samples) | -2.065 to 1.373 (5 samples) | -1.595 to 1.246 (5 samples) | met |
 | trim_low | at most -45 ps | -55.586 | -68.397 | -51.858 | met |
 | trim_high | at least 45 ps | 60.576 | 75.014 | 56.099 | met |
 | trim_step | at most 5 ps | 3.872 | 4.822 | 3.589 | met |
@@ -65,15 +65,17 @@ code 100 (untrimmed) or after the trim search.
 | model_thd_r1 | at least -3, at most 3 dB | pending |  |  | pending |
 | model_thd_r2 | at least -3, at most 3 dB | pending |  |  | pending |
 | model_sndr | at least 40 dB | pending |  |  | stretch, pending |
-| thd_500_r1 | at most -45 dB | -51.826 |  |  | stretch, met |
-| thd_500_r2 | at most -45 dB | -55.884 |  |  | stretch, met |
+| thd_500_r1 | at most -45 dB | -60.612 |  |  | stretch, met |
+| thd_500_r2 | at most -45 dB | -55.881 |  |  | stretch, met |
 
 The THD record is 64 coherent samples of 193.75 MHz at full scale. Rows
 marked pending are missed and stand in `signoff/pending` with their figures.
 The 500 MS/s rows are stretch rows, run at typ only. thd_500_r1 read
--61.7 dB in the run of commit ebced50 and -51.8 dB here, after the trim
-node reset was widened and the search slots were given free steps; the
-cause of the move has not been isolated.
+-61.7 dB in the run of commit ebced50, -51.8 dB in the runs of 37f9fbf and
+d787143 and -60.6 dB here, with the same gain code. Its record took 135,000
+Newton iterations in those two runs and 211,000 here, as many as range 2's,
+so the -51.8 dB runs look under-resolved, but the cause has not been
+isolated. The model rows are judged by `make model` outside CI (section 6).
 
 The schematic figures below come from runs made before the core was drawn,
 with the C2 section then in use (3 units and an 8 fF trim) and the enable
@@ -180,34 +182,37 @@ The design-review runs are make targets outside CI, recorded in
 
 ## 5. Bench run time
 
-All of CI took 32.7 minutes on 8 cores and 193 CPU minutes (the `time` line
-that `.ci/run` prints, clean-clone run of commit 37f9fbf). A second
-clean-clone run of commit 24a5703, which changed only documents, took 41.8
-minutes and 240 CPU minutes with the same Newton iterations in every bench,
-so the machine's speed moved by about 25% between the two. CI is therefore
-at the 200 CPU minutes that keep a 2-core machine within 120 minutes only on
-a quiet machine (listed). The run of commit ebced50 had taken 41 minutes
-and 245 CPU minutes. The search slots of the
-convert benches, the lead-in of trim_range and the offset deck outside its
-read cycles now run at the step that truncation allows, with every printed
-figure unmoved in comparison runs, and the long benches start first. The
-table below gives each bench's seconds per run from the file times of its
-run folders in that run (`tools/bench_times.py --run`), and the Newton
-iterations from the ngspice logs. Every run is one ngspice thread, so these
-seconds stand for its CPU seconds, less the contention of 8 runs at once.
-About 90% of each run goes to the transistor model's evaluations.
+All of CI took 40.7 minutes on 8 cores and 249.6 CPU minutes (the `time`
+line that `.ci/run` prints, clean-clone run of commit a91bac2). The
+clean-clone runs of 37f9fbf, 24a5703 and d787143, without the model's short
+entry and its fault, took 193, 240 and 223 CPU minutes with the same 4.17
+million Newton iterations in their benches, so the machine's speed moves by
+about 25% from run to run. CI is over the 200 CPU minutes that keep a
+2-core machine within 120 minutes (listed). Every search trial takes two
+staircase levels, which cut the trim search's Newton iterations by 15%. The
+model bench with its transistor records (`make model`, 947,000 Newton
+iterations, 33 CPU minutes) is not in CI. The table below gives each
+bench's seconds per run from the file times of its run folders in that run
+(`tools/bench_times.py --run`), and the Newton iterations from the ngspice
+logs. Every run is one ngspice thread, so these seconds stand for its CPU
+seconds, less the contention of 8 runs at once. About 90% of each run goes
+to the transistor model's evaluations.
 
 | Bench | Runs | Mean seconds a run, by corner | Seconds in all | Newton iterations in all |
 |---|---|---|---|---|
-| convert500_r1 | 1 | typ 336 | 336 | 134864 |
-| convert500_r2 | 1 | typ 518 | 518 | 215917 |
-| convert_r1 | 3 | fast_hot 774, slow_cold 794, typ 765 | 2332 | 871748 |
-| convert_r2 | 3 | fast_hot 748, slow_cold 775, typ 771 | 2295 | 866007 |
-| offset | 30 | typ 40 | 1186 | 410482 |
-| startup | 3 | fast_hot 180, slow_cold 169, typ 180 | 530 | 218611 |
-| trim_range | 3 | fast_hot 210, slow_cold 193, typ 202 | 605 | 239616 |
-| trim_search | 15 | fast_hot 220, slow_cold 194, typ 196 | 3052 | 1209344 |
-| all | | | 10853 | |
+| convert500_r1 | 1 | typ 702 | 702 | 211215 |
+| convert500_r2 | 1 | typ 686 | 686 | 210384 |
+| convert_r1 | 3 | fast_hot 873, slow_cold 912, typ 866 | 2651 | 853463 |
+| convert_r2 | 3 | fast_hot 875, slow_cold 875, typ 880 | 2631 | 848439 |
+| model_blocks | 1 | typ 506 | 506 | 239663 |
+| offset | 30 | typ 46 | 1373 | 410482 |
+| startup | 3 | fast_hot 274, slow_cold 264, typ 273 | 811 | 218611 |
+| trim_range | 3 | fast_hot 276, slow_cold 244, typ 280 | 801 | 239616 |
+| trim_search | 15 | fast_hot 225, slow_cold 197, typ 210 | 3161 | 1021333 |
+| fault c2_y_side (model_blocks) | 1 | typ 415 | 415 | 238373 |
+| fault trim_msb_half (trim_range) | 3 | fast_hot 234, slow_cold 214, typ 228 | 676 | 238868 |
+| stress (beside the configurations) | 1 | fast_hot 204 | 204 | 47578 |
+| all | | | 14617 | |
 
 ## 6. Open items
 
@@ -221,7 +226,7 @@ common-gate PMOS in the ramp path met both gain rows at every corner, but
 it took the source units out of saturation and the untrimmed offset to
 46.6 ps, so it was not kept. The model bench (`make model`) agrees with
 the transistors within 3 dB in both ranges (-1.6 and -0.2 dB at typ), but it
-runs outside CI, because with it CI would take about 250 CPU minutes.
+runs outside CI, because with it CI would take about 300 CPU minutes.
 
 The datasheet is `doc/datasheet.rst`. Its tables and the results table
 above are written by `make results` from one sign-off run, and its plots by
