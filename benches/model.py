@@ -60,7 +60,6 @@ def build(at, range_number, held_run, ramp_run):
     delay = (first - 1.32) * PERIOD + testbench.EDGE
     times = record_cycles * PERIOD - delay
     omega = 2 * np.pi * model.SIGNAL_BIN / model.RECORD * RATE
-    released = blocks.releases(ramp.waves, [cycle for cycle, _ in ramp_stairs], volts)
     outputs = blocks.crossings_by_half(ramp.waves, [cycle for cycle, _ in ramp_stairs], volts)
     halves, record = {}, {}
     for half, sign in blocks.HALVES.items():
