@@ -60,10 +60,10 @@ VGAIN0 gain0  0      0
 
 * drivers
 XPG    vdd 0 clk ph1 ph1b ph2 ph2b  pulsegen
-XBG    vdd 0 ibias vbp vbn vtp vtn  biasgen
+XBG    vdd 0 ibias vbp vbn vcp vcn vtp vtn  biasgen
 
 * core under test
-XDUT   vdd 0 in ph1 ph1b ph2 ph2b vbp range gain2 gain1 gain0 s  vtc_core
+XDUT   vdd 0 in ph1 ph1b ph2 ph2b vbp vcp range gain2 gain1 gain0 s  vtc_core
 
 * next stage: trim, output buffer and the TDC input
 XTRIM  vdd 0 s t vtp vdd 0 0 0 0  trim

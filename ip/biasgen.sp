@@ -1,27 +1,47 @@
 * ----------------------------------------------------------------------
-* biasgen.sp   four separate PMOS gate legs from IBIAS
+* biasgen.sp   separate PMOS gate legs from IBIAS
 * ----------------------------------------------------------------------
-.subckt biasgen VDD VSS IBIAS VBP VBN VTP VTN
+.subckt biasgen VDD VSS IBIAS VBP VBN VCP VCN VTP VTN
 
 * input diode, 20 uA from the bench
 * The mirror drains sit 0.24 to 0.54 V over the corners against 0.33 to
 * 0.43 V on the diode, so every NMOS is 4 um long to hold the legs within 6%.
-XMN0  IBIAS  IBIAS  VSS  VSS  sg13_lv_nmos  w=32u    l=4u    ng=16  $ 1.25 uA a finger, l of 4 um for output resistance
+* The source legs set the gain and take a cascode each, biased by a second
+* diode on the input, which holds their mirror drains at the diode's
+* voltage. Without it the source current rose 2% at slow_cold and 15% at
+* fast_hot over its ratio.
+XMN0  ibn    ibn    VSS  VSS  sg13_lv_nmos  w=32u    l=4u    ng=16  $ 1.25 uA a finger, l of 4 um for output resistance
+XMN0C IBIAS  IBIAS  ibn  VSS  sg13_lv_nmos  w=16u    l=1u    ng=16  $ cascode bias, 1 um a finger
 
-* source legs, 45 uA each
-* The leg diode is eight source units at the units' current density, and
-* the mirror 36 fingers at the input's, so the ratio holds over the
-* corners. The size is set by the offset: each pair was the largest term
-* of the current ratio between the halves at 2 units and 9 fingers.
-XMN1  VBP    IBIAS  VSS  VSS  sg13_lv_nmos  w=72u    l=4u    ng=36  $ 36 fingers at 1.25 uA
-XMP1  VBP    VBP    VDD  VDD  sg13_lv_pmos  w=6u     l=1.5u  ng=8   $ eight source units at 5.6 uA
-XMN2  VBN    IBIAS  VSS  VSS  sg13_lv_nmos  w=72u    l=4u    ng=36  $ 36 fingers at 1.25 uA
-XMP2  VBN    VBN    VDD  VDD  sg13_lv_pmos  w=6u     l=1.5u  ng=8   $ eight source units at 5.6 uA
+* source legs, 41 uA each
+* The leg diode is eight source units at the units' current density under
+* a copy of the steering cascode, so that the units and their diode see
+* one drain voltage at every corner. The mirror takes 33 fingers at the
+* input's density. Each pair is a term of the current ratio between the
+* halves, which sets its size. The mirror ratio centres the corners on the
+* coarse codes for the extracted core.
+XMN1  mbp    ibn    VSS  VSS  sg13_lv_nmos  w=66u    l=4u    ng=33  $ 33 fingers at 1.25 uA
+XMN1C VBP    IBIAS  mbp  VSS  sg13_lv_nmos  w=33u    l=1u    ng=33  $ cascode at the bias diode's density
+XMP1C VBP    VCP    bdp  VDD  sg13_lv_pmos  w=12u    l=0.3u  ng=2   $ cascode copy at 1.5 um a unit
+XMP1  bdp    VBP    VDD  VDD  sg13_lv_pmos  w=24u    l=1.5u  ng=8   $ eight source units at 5.2 uA
+XMN2  mbn    ibn    VSS  VSS  sg13_lv_nmos  w=66u    l=4u    ng=33  $ 33 fingers at 1.25 uA
+XMN2C VBN    IBIAS  mbn  VSS  sg13_lv_nmos  w=33u    l=1u    ng=33  $ cascode at the bias diode's density
+XMP2C VBN    VCN    bdn  VDD  sg13_lv_pmos  w=12u    l=0.3u  ng=2   $ cascode copy at 1.5 um a unit
+XMP2  bdn    VBN    VDD  VDD  sg13_lv_pmos  w=24u    l=1.5u  ng=8   $ eight source units at 5.2 uA
+
+* cascode bias legs, 10 uA each
+* A long diode at high current density sets VC, so that the common drain
+* sits 0.26 V under VDD at slow_cold and 0.36 V at fast_hot (VC 0.13 to
+* 0.37 V over the corners). Only static gates hang on VC.
+XMN5  VCP    ibn    VSS  VSS  sg13_lv_nmos  w=16u    l=4u    ng=8   $ 8 fingers at 1.25 uA
+XMP5  VCP    VCP    VDD  VDD  sg13_lv_pmos  w=1u     l=1.7u         $ cascode bias, l sets the headroom split
+XMN6  VCN    ibn    VSS  VSS  sg13_lv_nmos  w=16u    l=4u    ng=8   $ 8 fingers at 1.25 uA
+XMP6  VCN    VCN    VDD  VDD  sg13_lv_pmos  w=1u     l=1.7u         $ cascode bias, l sets the headroom split
 
 * trim legs, 10 uA each
-XMN3  VTP    IBIAS  VSS  VSS  sg13_lv_nmos  w=16u    l=4u    ng=8   $ half of IBIAS
+XMN3  VTP    ibn    VSS  VSS  sg13_lv_nmos  w=16u    l=4u    ng=8   $ half of IBIAS
 XMP3  VTP    VTP    VDD  VDD  sg13_lv_pmos  w=4u     l=1u          $ trim starver reference, low overdrive for headroom at 1.08 V
-XMN4  VTN    IBIAS  VSS  VSS  sg13_lv_nmos  w=16u    l=4u    ng=8   $ half of IBIAS
+XMN4  VTN    ibn    VSS  VSS  sg13_lv_nmos  w=16u    l=4u    ng=8   $ half of IBIAS
 XMP4  VTN    VTN    VDD  VDD  sg13_lv_pmos  w=4u     l=1u          $ trim starver reference, low overdrive for headroom at 1.08 V
 
 * leg decoupling
@@ -30,6 +50,7 @@ XMC1  VDD    VBP    VDD  VDD  sg13_lv_pmos  w=10u    l=5u    ng=1   $ about 0.5 
 XMC2  VDD    VBN    VDD  VDD  sg13_lv_pmos  w=10u    l=5u    ng=1   $ about 0.5 pF, with the gates a 4 ns leg
 XMC3  VDD    VTP    VDD  VDD  sg13_lv_pmos  w=10u    l=5u          $ about 0.5 pF to VDD
 XMC4  VDD    VTN    VDD  VDD  sg13_lv_pmos  w=10u    l=5u          $ about 0.5 pF to VDD
-XMC5  IBIAS  VSS    VSS  VSS  sg13_lv_nmos  w=10u    l=5u          $ holds the shared NMOS gate against leg kicks
+XMC5  VDD    VCP    VDD  VDD  sg13_lv_pmos  w=10u    l=5u    ng=1   $ about 0.5 pF to VDD
+XMC6  VDD    VCN    VDD  VDD  sg13_lv_pmos  w=10u    l=5u    ng=1   $ about 0.5 pF to VDD
 
 .ends biasgen

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------
-* csource.sp   PMOS ramp source with 3-bit coarse gain
+* csource.sp   PMOS ramp source, steered by a cascode pair
 * ----------------------------------------------------------------------
-.subckt csource VDD VSS X VB ENB GAIN2 GAIN1 GAIN0
+.subckt csource VDD VSS X VB VC ENB S GAIN2 GAIN1 GAIN0
 
 * gain bit complements
 XMI0P  g0b    GAIN0  VDD    VDD  sg13_lv_pmos  w=0.5u   l=0.13u         $ static pin, minimum size
@@ -11,38 +11,61 @@ XMI1N  g1b    GAIN1  VSS    VSS  sg13_lv_nmos  w=0.3u   l=0.13u         $ static
 XMI2P  g2b    GAIN2  VDD    VDD  sg13_lv_pmos  w=0.5u   l=0.13u         $ static pin, minimum size
 XMI2N  g2b    GAIN2  VSS    VSS  sg13_lv_nmos  w=0.3u   l=0.13u         $ static pin, minimum size
 
-* source units, 5.6 uA each
-* Overdrive near 0.5 V and l of 1.5 um keep the current flat over the step,
-* and saturated up to the trip point at 1.08 V. The base is 10.5 units, so
-* that fast_hot needs code 001, typ code 010 and slow_cold code 110.
-XMSB   drain  VB     VDD    VDD  sg13_lv_pmos  w=7.5u   l=1.5u   ng=10  $ 10 units
-XMSH   drain  VB     VDD    VDD  sg13_lv_pmos  w=0.375u l=1.5u   ng=1   $ half unit, code 0 at 75% of mid code
-XMS0   d0     VB     VDD    VDD  sg13_lv_pmos  w=0.75u  l=1.5u   ng=1   $ one step, 9% at code 001
-XMS1   d1     VB     VDD    VDD  sg13_lv_pmos  w=1.5u   l=1.5u   ng=2   $ two steps
-XMS2   d2     VB     VDD    VDD  sg13_lv_pmos  w=3u     l=1.5u   ng=4   $ four steps
+* source units, 5.2 uA each
+* About 0.25 V of overdrive leaves the units saturated with the common
+* drain at 0.83 V at slow_cold and 1.08 V. Four times the old width keeps
+* the current-ratio sigma at the lower overdrive. The gain spreads 1.31 to
+* 1 over the corners at one current, so a base of 11 units and steps of one
+* unit (7% of mid code) reach 1.42 to 1 between codes 001 and 110.
+XMSB   drain  VB     VDD    VDD  sg13_lv_pmos  w=33u    l=1.5u   ng=11  $ 11 units
+XMS0   d0     VB     VDD    VDD  sg13_lv_pmos  w=3u     l=1.5u   ng=1   $ one step
+XMS1   d1     VB     VDD    VDD  sg13_lv_pmos  w=6u     l=1.5u   ng=2   $ two steps
+XMS2   d2     VB     VDD    VDD  sg13_lv_pmos  w=12u    l=1.5u   ng=4   $ four steps
 
 * branch steering
-* Every unit conducts at every code, and a branch that is off is steered
-* to its own dump. An off branch then has no floating node on the ramp,
-* and the load on VB does not change with the code.
-XMB0N  drain  GAIN0  d0     VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1   $ a third of the drop of the ramp path
-XMB0P  drain  g0b    d0     VDD  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1
-XMB1N  drain  GAIN1  d1     VSS  sg13_lv_nmos  w=0.6u   l=0.13u  ng=2
-XMB1P  drain  g1b    d1     VDD  sg13_lv_pmos  w=1.2u   l=0.13u  ng=2
-XMB2N  drain  GAIN2  d2     VSS  sg13_lv_nmos  w=1.2u   l=0.13u  ng=4
-XMB2P  drain  g2b    d2     VDD  sg13_lv_pmos  w=2.4u   l=0.13u  ng=4
-XMD0   VSS    GAIN0  d0     VDD  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1   $ dump, holds an off branch near 0.55 V
-XMD1   VSS    GAIN1  d1     VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=2
-XMD2   VSS    GAIN2  d2     VDD  sg13_lv_pmos  w=2u     l=0.13u  ng=4
+* An on branch joins the common drain. An off branch goes to VSS through
+* a copy of the cascode at the same current density with its gate on VC,
+* so its units see the common drain's voltage and no node floats. The
+* gates of the copies move only with the gain code.
+XMB0   drain  g0b    d0     VDD  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1   $ 5 mV drop at 4.5 uA
+XMB1   drain  g1b    d1     VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1
+XMB2   drain  g2b    d2     VDD  sg13_lv_pmos  w=2u     l=0.13u  ng=2
+XMO0   VSS    o0     d0     VDD  sg13_lv_pmos  w=1.5u   l=0.3u   ng=1   $ cascode density, 1.5u a unit
+XMO1   VSS    o1     d1     VDD  sg13_lv_pmos  w=3u     l=0.3u   ng=1
+XMO2   VSS    o2     d2     VDD  sg13_lv_pmos  w=6u     l=0.3u   ng=1
+XMO0P  o0     g0b    VDD    VDD  sg13_lv_pmos  w=0.5u   l=0.13u         $ off-path gates between VC and VDD, static
+XMO0N  o0     g0b    VC     VSS  sg13_lv_nmos  w=0.3u   l=0.13u
+XMO1P  o1     g1b    VDD    VDD  sg13_lv_pmos  w=0.5u   l=0.13u
+XMO1N  o1     g1b    VC     VSS  sg13_lv_nmos  w=0.3u   l=0.13u
+XMO2P  o2     g2b    VDD    VDD  sg13_lv_pmos  w=0.5u   l=0.13u
+XMO2N  o2     g2b    VC     VSS  sg13_lv_nmos  w=0.3u   l=0.13u
 
-* ramp enable
-* The units never turn off, because a unit that turns on draws part of
-* its channel charge (about 20 um2 of gate) out of X. Between ramps the
-* current is dumped, which holds the drain near 0.7 V rather than at VDD.
-XMENP  en     ENB    VDD    VDD  sg13_lv_pmos  w=4u     l=0.13u         $ en rise shuts the dump, 9 fF of wire
-XMENN  en     ENB    VSS    VSS  sg13_lv_nmos  w=1u     l=0.13u         $ steering drive
-XMONP  X      ENB    drain  VDD  sg13_lv_pmos  w=4u     l=0.13u         $ ramp path, upper half of the swing
-XMONN  X      en     drain  VSS  sg13_lv_nmos  w=2u     l=0.13u         $ ramp path, lower half of the swing
-XMOFF  VSS    en     drain  VDD  sg13_lv_pmos  w=4u     l=0.13u         $ dump path
+* cascode and steering pair
+* Headroom at slow_cold and 1.08 V: VC near 0.13 V puts the common drain
+* at 0.82 V, so the units keep 0.26 V, and the cascode stays saturated with
+* X up to 0.69 V, above the 0.59 V trip point. Its gate never moves, so no
+* gate charge reaches VC, VB sees no swing, and the common drain is the
+* same whether the pair sends the current to X or to VSS.
+XMC    cs     VC     drain  VDD  sg13_lv_pmos  w=24u    l=0.3u   ng=4   $ 1.5u a unit at mid code
+XMSX   X      ramp   cs     VDD  sg13_lv_pmos  w=14u    l=0.13u  ng=4   $ to X, saturated while X is under its threshold
+XMSD   VSS    dump   cs     VDD  sg13_lv_pmos  w=14u    l=0.13u  ng=4   $ to VSS, matched to XMSX
+
+* steering drive
+* Both switches are on together at each change, so that the cascode never
+* loses its drain. XMSX turns on one stage before XMSD turns off, and at
+* the crossing S turns XMSD on one stage before XMSX turns off. In the
+* start overlap both switches are saturated, since X starts below their
+* threshold, so the current splits by their gates alone and not by the
+* input.
+XMENP  en     ENB    VDD    VDD  sg13_lv_pmos  w=2u     l=0.13u
+XMENN  en     ENB    VSS    VSS  sg13_lv_nmos  w=1u     l=0.13u
+XMRP   ramp   en     VDD    VDD  sg13_lv_pmos  w=1u     l=0.13u         $ ramp stop, not timed
+XMRN   ramp   en     VSS    VSS  sg13_lv_nmos  w=3u     l=0.13u         $ ramp start, 25 fF of gate
+XMDAP1 dumpb  en     VDD    VDD  sg13_lv_pmos  w=1u     l=0.13u
+XMDAP2 dumpb  S      VDD    VDD  sg13_lv_pmos  w=1u     l=0.13u
+XMDAN1 dumpb  en     dstk   VSS  sg13_lv_nmos  w=1u     l=0.13u
+XMDAN2 dstk   S      VSS    VSS  sg13_lv_nmos  w=1u     l=0.13u
+XMDP   dump   dumpb  VDD    VDD  sg13_lv_pmos  w=2u     l=0.13u         $ dump off after the ramp has started
+XMDN   dump   dumpb  VSS    VSS  sg13_lv_nmos  w=2u     l=0.13u         $ dump on at the crossing
 
 .ends csource

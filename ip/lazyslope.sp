@@ -6,11 +6,11 @@
 
 * phases and bias
 XPG   VDD  VSS  CLK    ph1  ph1b  ph2  ph2b  pulsegen
-XBG   VDD  VSS  IBIAS  vbp  vbn   vtp  vtn   biasgen
+XBG   VDD  VSS  IBIAS  vbp  vbn   vcp  vcn  vtp  vtn   biasgen
 
 * half-channels
-XCP   VDD  VSS  INP  ph1  ph1b  ph2  ph2b  vbp  RANGE  GAIN2  GAIN1  GAIN0  sp  vtc_core
-XCN   VDD  VSS  INN  ph1  ph1b  ph2  ph2b  vbn  RANGE  GAIN2  GAIN1  GAIN0  sn  vtc_core
+XCP   VDD  VSS  INP  ph1  ph1b  ph2  ph2b  vbp  vcp  RANGE  GAIN2  GAIN1  GAIN0  sp  vtc_core
+XCN   VDD  VSS  INN  ph1  ph1b  ph2  ph2b  vbn  vcn  RANGE  GAIN2  GAIN1  GAIN0  sn  vtc_core
 
 * delay trims
 * The N half carries the same trim held at code 10000, so that both halves

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------
 * vtc_core.sp   one half-channel of the shrink-sampling VTC
 * ----------------------------------------------------------------------
-.subckt vtc_core VDD VSS IN PH1 PH1B PH2 PH2B VB RANGE GAIN2 GAIN1 GAIN0 S
+.subckt vtc_core VDD VSS IN PH1 PH1B PH2 PH2B VB VC RANGE GAIN2 GAIN1 GAIN0 S
 
 * sampling onto C1
 XS1   VDD  VSS  IN  a  PH1  PH1B  bootswitch
@@ -21,7 +21,7 @@ XMRX  x    PH1  VSS  VSS  sg13_lv_nmos  w=2u    l=0.13u  $ clears 250 fF from 0.
 XMRY  y    PH1  VSS  VSS  sg13_lv_nmos  w=1u    l=0.13u  $ clears Y from 1.1 V in 0.2 ns
 
 * ramp and sensing
-XSRC  VDD  VSS  x   VB  enb  GAIN2  GAIN1  GAIN0  csource
+XSRC  VDD  VSS  x   VB  VC  enb  S  GAIN2  GAIN1  GAIN0  csource
 XSEN  VDD  VSS  x   S   sense
 
 * source stop after the crossing
