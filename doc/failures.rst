@@ -67,7 +67,10 @@ Block benches named here were scratch decks, not kept in the project.
    * - At slow_cold the outputs fell only at the end of the period.
      - The weak sensing PMOS pulled S up slowly after the X reset, and the
        trim reset follows S.
-     - A PMOS driven by PH1B pulls S up at the start of PH1.
+     - A PMOS driven by PH1B pulled S up at the start of PH1 for one
+       release. The edge sharpener in ``ip/sense.sp`` then took its place,
+       because its second stage restores S as soon as X is reset, and the
+       PH1B device was removed.
    * - The same gain code measured 650.6 and 641.9 ps/V in two slots of one
        run.
      - The bias legs were still settling to their switching average after a
@@ -463,7 +466,66 @@ bench's own functions.
      - The fault is judged on the model's range-1 gain, which the
        swapped bank raises by about 23% at typ (design review, S10).
 
-7. Rows still open
+7. Steering cell
+================
+
+The rows below come from scratch decks of the core bench (one half, a
+9-level staircase in each range, gain read from the fall of S) on the
+schematic, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The transmission-gate path lost a gain term that did not shrink with
+       the current: k = 96.5 ps/V at typ on the schematic of the previous
+       release (codes 000 and 001 gave 414.1 and 369.7 ps/V, runs k_base).
+     - VB held by 100 pF gave k = 100.6 ps/V (runs k_vb), and the off-branch
+       nodes held by 100 pF left both gains unchanged (runs k_branch), so
+       neither carries k. The common drain cannot be held without removing
+       the source itself: 100 pF on it gave 54 ps/V, a resistive ramp
+       (runs k_drain). The term is in the ramp path, between the drain and
+       X.
+     - The path became a steering cell with a static cascode (next rows).
+       Codes 000 and 100 then read 403.5 and 309.5 ps/V at typ, G I of
+       5245 and 5262 (ps/V times units), so k is gone.
+   * - Steering cascodes switched at the gate between VC and VDD, as first
+       planned, pulled VC from 0.32 to 0.62 V within 22 cycles, and the
+       units fell into triode.
+     - Each turn-on pours the gate charge into VC, 29.5 fC for a 20 um by
+       0.3 um cascode, two edges a cycle, about 24 uA against a 30 uA leg.
+       A leg that takes it needs a diode at high overdrive, whose
+       time constant on 2.6 pF came to about 40 ns.
+     - The cascode's gate is static on VC, and a matched pair of switches
+       under it steers the current to X or to VSS with rail-to-rail gates.
+   * - With the switch pair driven by ENB and its inverse, the common drain
+       jumped 42 mV and VB 2.7 mV at every crossing.
+     - At the stop XMSX opened before XMSD closed, so the cascode lost its
+       drain.
+     - XMSX takes ENB through two stages, and S turns XMSD on through a
+       NAND one stage earlier, so both switches overlap at each change.
+       The drain then moves 9 mV and VB 0.1 mV at typ.
+   * - VC sat at 0.40 V at typ instead of 0.24 V.
+     - The VC legs' mirror fingers were 1 um long against the 4 um input
+       diode, and gave 5 uA at typ and 2.6 uA at slow_cold instead of 10 uA.
+     - 4 um fingers, as in every other leg.
+   * - At one code the gain spread 1.47 to 1 (364.7 ps/V at slow_cold,
+       247.6 ps/V at fast_hot), beyond the coarse path's reach with a code
+       to spare.
+     - The source current itself rose 9% from slow_cold to fast_hot: the
+       NMOS mirror legs sit at VB (0.45 to 0.79 V) against 0.26 to 0.39 V
+       on the input diode.
+     - The source legs take an NMOS cascode biased by a second diode on the
+       input, and the leg diode sits under a copy of the steering cascode.
+       The code-100 current then reads 77.0, 76.5 and 77.5 uA at typ,
+       slow_cold and fast_hot (DC runs of biasgen), and the gain spread
+       falls to 1.31 to 1. The base was cut to 11 units with 1-unit steps,
+       a reach of 1.42 to 1 between codes 001 and 110.
+
+8. Rows still open
 ==================
 
 .. list-table::

@@ -31,7 +31,7 @@ XMP2  bdn    VBN    VDD  VDD  sg13_lv_pmos  w=24u    l=1.5u  ng=8   $ eight sour
 
 * cascode bias legs, 10 uA each
 * A long diode at high current density sets VC, so that the common drain
-* sits 0.26 V under VDD at slow_cold and 0.36 V at fast_hot (VC 0.13 to
+* sits 0.28 V under VDD at slow_cold and 0.44 V at fast_hot (VC 0.14 to
 * 0.37 V over the corners). Only static gates hang on VC.
 XMN5  VCP    ibn    VSS  VSS  sg13_lv_nmos  w=16u    l=4u    ng=8   $ 8 fingers at 1.25 uA
 XMP5  VCP    VCP    VDD  VDD  sg13_lv_pmos  w=1u     l=1.7u         $ cascode bias, l sets the headroom split

@@ -41,14 +41,15 @@ XMO2P  o2     g2b    VDD    VDD  sg13_lv_pmos  w=0.5u   l=0.13u
 XMO2N  o2     g2b    VC     VSS  sg13_lv_nmos  w=0.3u   l=0.13u
 
 * cascode and steering pair
-* Headroom at slow_cold and 1.08 V: VC near 0.13 V puts the common drain
-* at 0.82 V, so the units keep 0.26 V, and the cascode stays saturated with
-* X up to 0.69 V, above the 0.59 V trip point. Its gate never moves, so no
-* gate charge reaches VC, VB sees no swing, and the common drain is the
-* same whether the pair sends the current to X or to VSS.
+* Headroom at slow_cold and 1.08 V, code 101: VC at 0.14 V puts the common
+* drain at 0.80 V, so the units keep 0.28 V, and the cascode and XMSX hold
+* the current within 0.5% with X up to 0.68 V, above the 0.59 V trip
+* point. The cascode's gate never moves, so no gate charge reaches VC, VB
+* sees no swing, and the common drain is the same whether the pair sends
+* the current to X or to VSS.
 XMC    cs     VC     drain  VDD  sg13_lv_pmos  w=24u    l=0.3u   ng=4   $ 1.5u a unit at mid code
-XMSX   X      ramp   cs     VDD  sg13_lv_pmos  w=14u    l=0.13u  ng=4   $ to X, saturated while X is under its threshold
-XMSD   VSS    dump   cs     VDD  sg13_lv_pmos  w=14u    l=0.13u  ng=4   $ to VSS, matched to XMSX
+XMSX   X      ramp   cs     VDD  sg13_lv_pmos  w=20u    l=0.13u  ng=4   $ to X, saturated while X is under its threshold
+XMSD   VSS    dump   cs     VDD  sg13_lv_pmos  w=20u    l=0.13u  ng=4   $ to VSS, matched to XMSX
 
 * steering drive
 * Both switches are on together at each change, so that the cascode never
@@ -60,7 +61,7 @@ XMSD   VSS    dump   cs     VDD  sg13_lv_pmos  w=14u    l=0.13u  ng=4   $ to VSS
 XMENP  en     ENB    VDD    VDD  sg13_lv_pmos  w=2u     l=0.13u
 XMENN  en     ENB    VSS    VSS  sg13_lv_nmos  w=1u     l=0.13u
 XMRP   ramp   en     VDD    VDD  sg13_lv_pmos  w=1u     l=0.13u         $ ramp stop, not timed
-XMRN   ramp   en     VSS    VSS  sg13_lv_nmos  w=3u     l=0.13u         $ ramp start, 25 fF of gate
+XMRN   ramp   en     VSS    VSS  sg13_lv_nmos  w=4u     l=0.13u         $ ramp start, 35 fF of gate
 XMDAP1 dumpb  en     VDD    VDD  sg13_lv_pmos  w=1u     l=0.13u
 XMDAP2 dumpb  S      VDD    VDD  sg13_lv_pmos  w=1u     l=0.13u
 XMDAN1 dumpb  en     dstk   VSS  sg13_lv_nmos  w=1u     l=0.13u
