@@ -9,6 +9,7 @@ CHECKS  := stress $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: typ test setup pytest checks stress signoff halving coupling codes gains thd500 model margin crossings timing cases clean
+.PHONY: compare compare-codes
 .PHONY: schematic schematic-convert schematic-offset schematic-trim power power-corners plots results
 
 # converter at typical
@@ -64,6 +65,21 @@ model: layout
 
 margin: layout
 	signoff sim $(CONFIG) margin --corner typ,slow_cold,fast_hot --out build/margin -j 3
+
+# real against ideal charging path
+# These run on the schematic core while the layout is redrawn. Give
+# COMPARE_VIEW= to run them on the extraction.
+COMPARE_VIEW  ?= --schematic
+COMPARE_CODES ?= 000 101
+
+compare: $(if $(COMPARE_VIEW),,layout)
+	signoff sim $(CONFIG) compare $(COMPARE_VIEW) --corner typ,slow_cold,fast_hot --out build/compare -j 3
+
+# other gain codes at typ, one folder a code (make -j 2 compare-codes)
+compare-codes: $(addprefix compare-code-,$(COMPARE_CODES))
+
+compare-code-%: $(if $(COMPARE_VIEW),,layout)
+	signoff sim $(CONFIG) compare $(COMPARE_VIEW) --corner typ -D compare_code=$* --out build/compare_$*
 
 # datasheet runs, outside CI
 SHEET_CORNERS := typ,slow_cold,fast_hot

@@ -462,10 +462,14 @@ RAMP_HOLD = 0.3                 # X held mid-ramp for the source noise
 QUIET = 10                      # ohm, noiseless, holds a node for its current noise
 
 
+def separator(netlist):
+    """Joint of the core's inner names: '.' in the schematic, '_' in the flat extraction."""
+    return "." if "bootswitch" in testbench.defined(netlist) else "_"
+
+
 def inner(netlist, core, block, node):
     """An inner node of the core as the simulated netlist names it (flat when extracted)."""
-    separator = "." if "bootswitch" in testbench.defined(netlist) else "_"
-    return f"{core}.{block}{separator}{node}"
+    return f"{core}.{block}{separator(netlist)}{node}"
 
 
 def noise_deck(at, range_number, path, library):

@@ -58,11 +58,12 @@ def trim_code(trial):
 class Session:
     """One transient of the converter, paused at the end of each trial."""
 
-    def __init__(self, name, stimulus, range_number, end, step, saves=()):
+    def __init__(self, name, stimulus, range_number, end, step, saves=(), netlist=None, gain_code=4):
         at = testbench.corner()
         self.volts, self.folder, self.period = at["vdd"], at["folder"], stimulus.period
         self.stimulus, self.end, self.step = stimulus, end, step
-        deck = testbench.deck(self.folder / f"{name}.sp", self.volts, stimulus, range_number, saves=saves)
+        deck = testbench.deck(self.folder / f"{name}.sp", self.volts, stimulus, range_number, gain_code=gain_code,
+                              saves=saves, netlist=netlist)
         self.simulator = Ngspice(deck, self.folder / f"{name}.log")
 
     def set_code(self, prefix, code, width):
