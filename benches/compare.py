@@ -213,7 +213,7 @@ def staircase_run(name, netlist, code, step, saves):
     # lead-in at free steps, as in the gain runs
     session.simulator.run_until((search.LEAD - 0.2) * PERIOD, step, end, bounded=False)
     gain = session.staircase_gain(levels)
-    waves = session.finish(["v(outp)", "v(outn)", *saves])
+    waves = session.finish(["v(outp)", "v(outn)", *saves], record=f"{name}_record.txt")
     return gain, waves, [cycle * PERIOD for cycle, _ in levels]
 
 

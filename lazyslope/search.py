@@ -89,9 +89,9 @@ class Session:
         return measure.time_differences(waves["time"], waves["v(outp)"], waves["v(outn)"], self.volts / 2,
                                         [cycle * self.period for cycle in cycles], self.period)
 
-    def finish(self, names):
+    def finish(self, names, record="record.txt"):
         self.simulator.run_until(self.end, self.step, self.end)
-        waves = self.simulator.waves(self.folder / "record.txt", names, end=self.end * 0.999)
+        waves = self.simulator.waves(self.folder / record, names, end=self.end * 0.999)
         self.simulator.close()
         return waves
 
