@@ -71,14 +71,21 @@ def elements(lines):
             yield index, words
 
 
+def subckt_nets(lines, name):
+    start, stop = subckt_span(lines, name)
+    return {node.lower() for _, words in elements(lines[start + 1:stop]) for node in element_nodes(words)}
+
+
 def with_ammeter(text, flat):
     """Netlist in which the dump switch XMSD returns to VSS through a 0 V
     source. The switch is found by its gate on the dump net and one
     terminal on the shared source cs, so that a renumbered extraction
     works too."""
     cell = "vtc_core" if flat else "csource"
-    dump, shared = ("xsrc_dump", "xsrc_cs") if flat else ("dump", "cs")
+    dump, shared, drain = ("xsrc_dump", "xsrc_cs", "xsrc_drain") if flat else ("dump", "cs", "drain")
     lines = joined_lines(text)
+    if drain not in subckt_nets(lines, cell):
+        raise NetlistError(f"{cell} has no common drain {drain}")
     start, stop = subckt_span(lines, cell)
     found = 0
     for index, words in elements(lines[start + 1:stop]):
@@ -125,8 +132,7 @@ def with_ideal_source(text, flat, current, volts):
 
     kept = [line for index, line in enumerate(lines) if index not in dropped]
     start, stop = subckt_span(kept, "vtc_core")
-    nets = {node.lower() for _, words in elements(kept[start + 1:stop]) for node in element_nodes(words)}
-    if missing := {"x", "enb"} - nets:
+    if missing := {"x", "enb"} - subckt_nets(kept, "vtc_core"):
         raise NetlistError(f"vtc_core without its charging path has no net {', '.join(sorted(missing))}")
     ports = [port.lower() for port in kept[start].split()[2:]]
     if "vdd" not in ports:

@@ -67,6 +67,11 @@ def test_ammeter_without_the_dump_net_fails(flat):
         compare.with_ammeter(flat.replace("xsrc_dump", "xsrc_dumq"), flat=True)
 
 
+def test_ammeter_without_the_common_drain_fails(flat):
+    with pytest.raises(compare.NetlistError, match="no common drain xsrc_drain"):
+        compare.with_ammeter(flat.replace("xsrc_drain", "xsrc_drn"), flat=True)
+
+
 def test_ammeter_without_the_cell_fails(schematic):
     with pytest.raises(compare.NetlistError, match="defines no csource"):
         compare.with_ammeter(schematic.replace("csource", "csrc"), flat=False)
