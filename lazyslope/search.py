@@ -58,11 +58,12 @@ def trim_code(trial):
 class Session:
     """One transient of the converter, paused at the end of each trial."""
 
-    def __init__(self, name, stimulus, range_number, end, step, saves=()):
+    def __init__(self, name, stimulus, range_number, end, step, saves=(), netlist=None, gain_code=4):
         at = testbench.corner()
         self.volts, self.folder, self.period = at["vdd"], at["folder"], stimulus.period
         self.stimulus, self.end, self.step = stimulus, end, step
-        deck = testbench.deck(self.folder / f"{name}.sp", self.volts, stimulus, range_number, saves=saves)
+        deck = testbench.deck(self.folder / f"{name}.sp", self.volts, stimulus, range_number, gain_code=gain_code,
+                              saves=saves, netlist=netlist)
         self.simulator = Ngspice(deck, self.folder / f"{name}.log")
 
     def set_code(self, prefix, code, width):
@@ -88,9 +89,9 @@ class Session:
         return measure.time_differences(waves["time"], waves["v(outp)"], waves["v(outn)"], self.volts / 2,
                                         [cycle * self.period for cycle in cycles], self.period)
 
-    def finish(self, names):
+    def finish(self, names, record="record.txt"):
         self.simulator.run_until(self.end, self.step, self.end)
-        waves = self.simulator.waves(self.folder / "record.txt", names, end=self.end * 0.999)
+        waves = self.simulator.waves(self.folder / record, names, end=self.end * 0.999)
         self.simulator.close()
         return waves
 
