@@ -61,24 +61,35 @@ CORE = {
     "mi1n":  ("nmos",  0.3,   0.13, 1,  "g1b",   "GAIN1", "VSS",   "VSS"),
     "mi2p":  ("pmos",  0.5,   0.13, 1,  "g2b",   "GAIN2", "VDD",   "VDD"),
     "mi2n":  ("nmos",  0.3,   0.13, 1,  "g2b",   "GAIN2", "VSS",   "VSS"),
-    # csource branch steering and dumps
-    "mb0n":  ("nmos",  0.3,   0.13, 1,  "drain", "GAIN0", "d0",    "VSS"),
-    "mb0p":  ("pmos",  0.6,   0.13, 1,  "drain", "g0b",   "d0",    "VDD"),
-    "mb1n":  ("nmos",  0.6,   0.13, 2,  "drain", "GAIN1", "d1",    "VSS"),
-    "mb1p":  ("pmos",  1.2,   0.13, 2,  "drain", "g1b",   "d1",    "VDD"),
-    "mb2n":  ("nmos",  1.2,   0.13, 4,  "drain", "GAIN2", "d2",    "VSS"),
-    "mb2p":  ("pmos",  2.4,   0.13, 4,  "drain", "g2b",   "d2",    "VDD"),
-    "md0":   ("pmos",  0.5,   0.13, 1,  "VSS",   "GAIN0", "d0",    "VDD"),
-    "md1":   ("pmos",  1.0,   0.13, 2,  "VSS",   "GAIN1", "d1",    "VDD"),
-    "md2":   ("pmos",  2.0,   0.13, 4,  "VSS",   "GAIN2", "d2",    "VDD"),
-    # csource half unit, apart from the unit row
-    "msh":   ("pmos",  0.375, 1.5,  1,  "drain", "VB",    "VDD",   "VDD"),
-    # csource ramp enable
-    "menp":  ("pmos",  4.0,   0.13, 1,  "en",    "enb",   "VDD",   "VDD"),
+    # csource branch switches and off paths
+    "mb0":   ("pmos",  0.5,   0.13, 1,  "drain", "g0b",   "d0",    "VDD"),
+    "mb1":   ("pmos",  1.0,   0.13, 1,  "drain", "g1b",   "d1",    "VDD"),
+    "mb2":   ("pmos",  2.0,   0.13, 2,  "drain", "g2b",   "d2",    "VDD"),
+    "mo0":   ("pmos",  1.5,   0.3,  1,  "VSS",   "o0",    "d0",    "VDD"),
+    "mo1":   ("pmos",  3.0,   0.3,  1,  "VSS",   "o1",    "d1",    "VDD"),
+    "mo2":   ("pmos",  6.0,   0.3,  1,  "VSS",   "o2",    "d2",    "VDD"),
+    # csource off-path gate drivers, between VDD and VC
+    "mo0p":  ("pmos",  0.5,   0.13, 1,  "o0",    "g0b",   "VDD",   "VDD"),
+    "mo0n":  ("nmos",  0.3,   0.13, 1,  "o0",    "g0b",   "VC",    "VSS"),
+    "mo1p":  ("pmos",  0.5,   0.13, 1,  "o1",    "g1b",   "VDD",   "VDD"),
+    "mo1n":  ("nmos",  0.3,   0.13, 1,  "o1",    "g1b",   "VC",    "VSS"),
+    "mo2p":  ("pmos",  0.5,   0.13, 1,  "o2",    "g2b",   "VDD",   "VDD"),
+    "mo2n":  ("nmos",  0.3,   0.13, 1,  "o2",    "g2b",   "VC",    "VSS"),
+    # csource cascode and steering pair
+    "mc":    ("pmos", 24.0,   0.3,  4,  "cs",    "VC",    "drain", "VDD"),
+    "msx":   ("pmos", 14.0,   0.13, 4,  "x",     "ramp",  "cs",    "VDD"),
+    "msd":   ("pmos", 14.0,   0.13, 4,  "VSS",   "dump",  "cs",    "VDD"),
+    # csource steering drive
+    "menp":  ("pmos",  2.0,   0.13, 1,  "en",    "enb",   "VDD",   "VDD"),
     "menn":  ("nmos",  1.0,   0.13, 1,  "en",    "enb",   "VSS",   "VSS"),
-    "monp":  ("pmos",  4.0,   0.13, 1,  "x",     "enb",   "drain", "VDD"),
-    "monn":  ("nmos",  2.0,   0.13, 1,  "x",     "en",    "drain", "VSS"),
-    "moffp": ("pmos",  4.0,   0.13, 1,  "VSS",   "en",    "drain", "VDD"),
+    "mrp":   ("pmos",  1.0,   0.13, 1,  "ramp",  "en",    "VDD",   "VDD"),
+    "mrn":   ("nmos",  3.0,   0.13, 1,  "ramp",  "en",    "VSS",   "VSS"),
+    "mdap1": ("pmos",  1.0,   0.13, 1,  "dumpb", "en",    "VDD",   "VDD"),
+    "mdap2": ("pmos",  1.0,   0.13, 1,  "dumpb", "S",     "VDD",   "VDD"),
+    "mdan1": ("nmos",  1.0,   0.13, 1,  "dumpb", "en",    "dstk",  "VSS"),
+    "mdan2": ("nmos",  1.0,   0.13, 1,  "dstk",  "S",     "VSS",   "VSS"),
+    "mdp":   ("pmos",  2.0,   0.13, 1,  "dump",  "dumpb", "VDD",   "VDD"),
+    "mdn":   ("nmos",  2.0,   0.13, 1,  "dump",  "dumpb", "VSS",   "VSS"),
     # sense: skewed inverter and edge sharpener
     "msn":   ("nmos",  4.0,   0.5,  1,  "sx",    "x",     "VSS",   "VSS"),
     "msp":   ("pmos",  2.0,   0.5,  1,  "sx",    "x",     "VDD",   "VDD"),
@@ -88,11 +99,12 @@ CORE = {
     "msp3":  ("pmos",  4.0,   0.13, 1,  "S",     "sy",    "VDD",   "VDD"),
 }
 
-# csource units: XMSB 10, XMS0 1, XMS1 2, XMS2 4, all 0.75u by 1.5u with
-# the source on VDD and the gate on VB. The units share one diffusion, each
-# drain column serves the two fingers beside it, and the branches interleave.
-UNIT = {"w": 0.75, "l": 1.5}
-UNIT_DRAINS = ["drain", "d2", "drain", "d1", "drain", "d2", "drain", "drain", "d0"]
+# csource units: XMSB 11, XMS0 1, XMS1 2, XMS2 4, all 3u by 1.5u with the
+# source on VDD and the gate on VB. The units share one diffusion and each
+# inner drain column serves the two fingers beside it. XMSB and XMS0 have
+# odd counts, so the row ends on drain columns of one finger each.
+UNIT = {"w": 3.0, "l": 1.5}
+UNIT_DRAINS = ["d0", "drain", "drain", "d2", "drain", "d1", "d2", "drain", "drain", "drain"]
 
 CAPS = {
     #  name   top     bottom  w      l
@@ -109,19 +121,17 @@ CAPS = {
 NMOS_ORDER = ["ms", "min", "mtb", "mtn", "mbl", "mtg", "mts", "mdn", "mcas", "moff"]
 CBT_ORDER = ["mc", "mcs", "mp"]
 VDD_ORDER = ["mdp", "map", "mpu", "mgp"]
-R4_ORDER = ["mi0p", "mi1p", "mi2p", "mb0p", "mb1p", "mb2p", "md0", "md1", "md2", "moffp", "msh",
-            "monp", "menp", "msp", "msp2", "msp3", "mnap2", "mnap1", "mlp"]
-R4_SPLIT = 11
-# R5 sits under its PMOS partners in R4, gate over gate. The devices on X,
-# the enable logic and the sense chain form a cluster at the right of both
-# rows, shifted into channel C where the lanes of the left part do not
-# reach. Their nets then cross a channel of four lanes rather than ten,
-# which keeps the minimum-size enable gates lightly loaded.
-R5_ORDER = ["mi0n", "mi1n", "mi2n", "mb0n", "mb1n", "mb2n", "mry",
-            "mz", "mr", "mrx", "monn", "menn", "msn", "msn2", "msn3", "mnan2", "mnan1", "mln"]
-R5_SPLIT = 7
-R5_LEAD = 3           # cluster devices of R5 ahead of their R4 partners
-CLUSTER_SHIFT = {"r4": 3, "r5": 3}   # in channel C lanes
+# R4 holds one slice a gain bit (its inverter, the off-path driver, the
+# branch switch and the off path), then the cascode, the steering pair, its
+# drive and the enable NAND. R5 has the NMOS of the slices, the resets and
+# the sense chain, whose PMOS sit in a well of their own in R5 because R4
+# has no room left. The drive and NAND NMOS follow under their partners,
+# which keeps the enable and dump edges on short wires.
+R4_ORDER = ["mi0p", "mo0p", "mb0", "mo0", "mi1p", "mo1p", "mb1", "mo1", "mi2p", "mo2p", "mb2", "mo2",
+            "mc", "msd", "msx", "mdp", "mdap2", "mdap1", "mrp", "menp", "mnap2", "mnap1", "mlp"]
+R5_ORDER = ["mi0n", "mo0n", "mi1n", "mo1n", "mi2n", "mo2n", "mry", "mz", "mr", "mrx", "msn", "msn2", "msn3"]
+R5_WELL = ["msp", "msp2", "msp3"]
+R5_DRIVE = ["mdn", "mdan2", "mdan1", "mrn", "menn", "mnan2", "mnan1", "mln"]
 
 # ----------------------------------------------------------------------
 # wiring tables
@@ -139,52 +149,46 @@ LANES = {
           ["s1_ond"],
           ["a"],
           ["VDD"]],
-    # The empty lanes keep the drain apart from the branch nets, because
-    # their coupling costs range-1 gain at typ.
+    # The branch nets and the common drain sit at fixed voltages under the
+    # cascode, so the lanes of channel B need no spacers.
     "B": [["VB"],
-          ["d0"],
-          [],
-          ["drain"],
-          [],
+          ["d0", "d1"],
           ["d2"],
-          [],
-          ["d1"]],
-    "C": [["drain"],
-          ["VSS"],
-          ["PH1"],
-          ["g0b", "d1", "d2", "y", "x", "sx", "S", "ph2l"],
-          ["g1b", "en", "sy", "stack", "PH2B"],
-          ["g2b", "inner", "enb"],
-          ["d0", "RANGE"],
-          ["GAIN1"],
-          ["GAIN2"],
-          ["GAIN0"]],
+          ["drain"]],
+    # VC runs between VSS and the static gain nets, so that no edge couples
+    # into the cascode gate.
+    "C": [["VSS", "stack", "PH2B"],
+          ["VC"],
+          ["GAIN0", "o0", "GAIN2", "dump", "enb"],
+          ["g0b", "g1b", "y", "ramp", "ph2l"],
+          ["GAIN1", "g2b", "sx", "dumpb"],
+          ["o1", "inner", "sy", "dstk"],
+          ["PH1", "S"],
+          ["o2", "en"],
+          ["RANGE", "x"]],
 }
-PORT_LANES = {"IN": "A", "PH1": "A", "PH1B": "A", "PH2": "A", "PH2B": "A", "VB": "B",
+PORT_LANES = {"IN": "A", "PH1": "A", "PH1B": "A", "PH2": "A", "PH2B": "A", "VB": "B", "VC": "C",
               "RANGE": "C", "GAIN2": "C", "GAIN1": "C", "GAIN0": "C", "S": "C"}
 # top plate islands of the MIM array: unit letter, column or x, and the x of
 # the Metal4 column when it is not under the island
-ISLANDS = {"inner": ("i", 2, 18.3), "x": ("x", 21.6, None), "a": ("a", 26.1, None)}
+ISLANDS = {"inner": ("i", 2, 16.3), "x": ("x", 21.6, None), "a": ("a", 27.3, None)}
 BOOT_ISLANDS = {"s1": 2.55, "s2": 20.15}                # cbt islands, over their own rails
+# nets joined on Metal1 along their row, with no lane
+LOCAL = {"cs"}
 
 
 def columns_table():
     """Metal4 columns: net, x and what each one joins."""
     sheet = array_bottom + 2.0
-    # the branch nets drop through the pins of the PMOS steering switches
-    steering = {net: rows["r4"].pin_x[name, net] for name, net in
-                (("mb0p", "d0"), ("mb1p", "d1"), ("mb2p", "d2"), ("mb0p", "drain"))}
     return [
         ("VSS",    0.6,  [("rail", "r1"), ("lane", "C"), ("rail", "r5"), ("m5", sheet)]),
-        ("VDD",    10.65, [("lane", "A"), ("rail", "r2"), ("rail", "r3"), ("rail", "r4")]),
+        ("VDD",    10.65, [("lane", "A"), ("rail", "r2"), ("rail", "r3")]),
         ("VDD",    31.15, [("lane", "A"), ("rail", "r2"), ("rail", "r3"), ("rail", "r4")]),
-        ("PH1",    4.5,  [("lane", "A"), ("lane", "C")]),
-        ("PH2B",   34.62, [("lane", "A"), ("lane", "C")]),
-        ("y",      17.24, [("lane", "A"), ("lane", "C"), ("m5", unit_box(2, 1).center().y)]),
-        ("d0",     steering["d0"], [("lane", "B"), ("lane", "C")]),
-        ("d1",     steering["d1"], [("lane", "B"), ("lane", "C")]),
-        ("d2",     steering["d2"], [("lane", "B"), ("lane", "C")]),
-        ("drain",  steering["drain"], [("lane", "B"), ("lane", "C")]),
+        ("VDD",    rows["r5"].pin_x["msp2", "sy"] - 0.5, [("rail", "r4"), ("rail", "r5")]),
+        ("VSS",    rows["r5"].pin_x["menn", "en"] - 0.5, [("lane", "C"), ("rail", "r5")]),
+        ("PH1",    7.41, [("lane", "A"), ("lane", "C")]),
+        ("PH2B",   rows["r5"].pin_x["mln", "PH2B"], [("lane", "A"), ("lane", "C")]),
+        ("y",      18.0, [("lane", "A"), ("lane", "C"), ("m5", unit_box(2, 1).center().y)]),
         ("a",      drops["a"][0], [("lane", "A"), ("m5", gap_y)]),
         ("x",      drops["x"][0], [("lane", "C"), ("m5", gap_y)]),
         ("inner",  drops["inner"][0], [("lane", "C"), ("m5", gap_y)]),
@@ -329,24 +333,26 @@ class Device:
             sys.exit(f"{name}: {len(centres)} diffusion columns drawn for {ng} fingers")
         self.pins = []
 
-        # diffusion columns, even ones to the rail side
+        # diffusion columns, even ones to the rail side unless only the odd ones are on it
+        flip = columns[0] != rail and columns[1] == rail
         for start in (0, 1):
+            side = start ^ flip
             runs = []
             for index in range(start, ng + 1, 2):
                 if runs and columns[runs[-1][-1]] == columns[index]:
                     runs[-1].append(index)
                 else:
                     runs.append([index])
-            low, high = LO_PAD if start == 0 else (h + HI_PAD[0], h + HI_PAD[1])
+            low, high = LO_PAD if side == 0 else (h + HI_PAD[0], h + HI_PAD[1])
             for run in runs:
                 net, first, last = columns[run[0]], centres[run[0]], centres[run[-1]]
                 for index in run:
-                    box(self.cell, "m1", centres[index] - half, h * start, centres[index] + half, low if start == 0 else high)
+                    box(self.cell, "m1", centres[index] - half, h * side, centres[index] + half, low if side == 0 else high)
                 box(self.cell, "m1", first - half, low, last + half, high)
                 if net != rail:
                     box(self.cell, "m1", first - 0.145, low, first + 0.145, high)
                     self.pins.append((net, first, (low + high) / 2))
-                elif start == 0:
+                elif side == 0:
                     box(self.cell, "m1", first - half, RAIL[1], last + half, low)
                 else:
                     # a dummy: its upper columns go round the left end to the rail
@@ -367,7 +373,7 @@ class Device:
 def build(name, spec, rail, columns=None):
     model, w, l, ng, drain, gate, source, bulk = spec
     if columns is None:
-        low = drain if drain == rail else source
+        low = drain if drain in (rail, *LOCAL) else source
         high = source if low == drain else drain
         columns = [low if index % 2 == 0 else high for index in range(ng + 1)]
     return Device(name, model, w, l, ng, columns, gate, rail)
@@ -401,6 +407,8 @@ class Row:
         self.groups, self.placed, x = [], [], start
         for group in groups:
             x = group.get("at", x)
+            if self.groups and group["well"] and not self.groups[-1]["well"]:
+                x += WELL_GAP - GAP
             begin, members = x, []
             for member in group["devices"]:
                 dev = build(member[0], member[1], group["rail"], *member[2:])
@@ -413,7 +421,7 @@ class Row:
                                 "top": max(dev.top for dev, _ in members)})
             self.placed += [(dev, origin, group.get("shift", 0.0)) for dev, origin in members]
             x = end + (WELL_GAP if group["well"] else GAP) + group.get("space", 0)
-        self.right = x - GAP
+        self.right = max(group["x1"] for group in self.groups)
         # Shifted groups reach into the channel, so they do not count here.
         self.top = max(group["top"] for group in self.groups)
 
@@ -441,9 +449,11 @@ class Row:
             kind = "ntap1" if well else "ptap1"
             size, upper = TAPS[kind]
             tap = layout.create_cell(kind, "SG13_dev", {"w": f"{size:g}u", "l": f"{size:g}u"})
-            count = max(2, int((x1 - x0) / 8) + 1) if self.taps else 0
+            # A group under 6 um takes one tap, because the buried layers of two
+            # would come closer than NBL.b allows.
+            count = max(2 if x1 - x0 > 6 else 1, int((x1 - x0) / 8) + 1) if self.taps else 0
             for number in range(count):
-                tx = x0 + 0.5 + number * (x1 - x0 - 1.0 - size) / (count - 1)
+                tx = x0 + 0.5 + number * (x1 - x0 - 1.0 - size) / max(count - 1, 1)
                 ty = self.y(upper - size, shift) if self.up else self.y(upper, shift)
                 top.insert(pya.CellInstArray(tap.cell_index(), pya.Trans(dbu(tx), dbu(ty))))
             if well:
@@ -464,8 +474,9 @@ class Row:
 # ----------------------------------------------------------------------
 # placement
 # ----------------------------------------------------------------------
-unit_columns = [net for drain in UNIT_DRAINS for net in ("VDD", drain)]
-unit_spec = ("pmos", UNIT["w"] * 17, UNIT["l"], 17, "drain", "VB", "VDD", "VDD")
+unit_columns = UNIT_DRAINS[:1] + [net for drain in UNIT_DRAINS[1:] for net in ("VDD", drain)]
+unit_count = len(unit_columns) - 1
+unit_spec = ("pmos", UNIT["w"] * unit_count, UNIT["l"], unit_count, "drain", "VB", "VDD", "VDD")
 dummy_spec = ("pmos", UNIT["w"], UNIT["l"], 1, "VDD", "VDD", "VDD", "VDD")
 
 rows = {
@@ -483,19 +494,18 @@ rows = {
                                                    ("dummy_right", dummy_spec)]},
     ], taps=False),
     "r4": Row("r4", True, [
-        {"well": "VDD", "rail": "VDD", "devices": core_devices(R4_ORDER[:R4_SPLIT]), "space": -1.2},
-        {"well": "VDD", "rail": "VDD", "devices": core_devices(R4_ORDER[R4_SPLIT:]), "shift": CLUSTER_SHIFT["r4"] * LANE},
+        {"well": "VDD", "rail": "VDD", "devices": core_devices(R4_ORDER)},
+    ]),
+    "r5": Row("r5", False, [
+        {"well": None, "rail": "VSS", "devices": core_devices(R5_ORDER)},
+        {"well": "VDD", "rail": "VDD", "devices": core_devices(R5_WELL)},
+        {"well": None, "rail": "VSS", "devices": core_devices(R5_DRIVE)},
     ]),
 }
-rows["r5"] = Row("r5", False, [
-    {"well": None, "rail": "VSS", "devices": core_devices(R5_ORDER[:R5_SPLIT])},
-    {"well": None, "rail": "VSS", "devices": core_devices(R5_ORDER[R5_SPLIT:]),
-     "at": rows["r4"].left_of("monp") - R5_LEAD * (STANDARD_WIDTH + GAP), "shift": CLUSTER_SHIFT["r5"] * LANE},
-])
 
 # Pins go to the channel that their row faces, except where listed.
 FACES = {"r1": "A", "r2": "A", "r3": "B", "r4": "C", "r5": "C"}
-R4_TO_B = {"drain", "d0", "d1", "d2", "VB"}
+R4_TO_B = {"drain", "d0", "d1", "d2"}
 
 
 def channel_of(row, net):
@@ -524,7 +534,7 @@ channels["C"] = y + rows["r4"].top + 0.35
 y = channels["C"] + lanes_height("C") + 0.35 + rows["r5"].top
 rows["r5"].place(y)
 HEIGHT = y - TAP + 0.3
-WIDTH = max(row.right for row in rows.values()) + 1.0
+WIDTH = max(row.right for row in rows.values()) + 0.7
 
 # one n-well over R3, channel B and R4
 box(top, "nwell", 0.4, rows["r3"].y(0), rows["r4"].groups[-1]["x1"] + 0.3, rows["r4"].y(0))
@@ -549,8 +559,12 @@ def touch(channel, net, x):
 
 # A pin below its channel rises on Metal2. One above it comes down on
 # Metal4, so that the stubs of the two rows never meet.
+local = {}
 for name, row in rows.items():
     for net, x, y in row.pins:
+        if net in LOCAL:
+            local.setdefault(net, []).append((x, y))
+            continue
         channel = channel_of(name, net)
         target = lane_y(channel, net)
         via(1, x, y)
@@ -564,6 +578,15 @@ for name, row in rows.items():
             vertical("m4", net, x, y, target)
             via(3, x, target)
         touch(channel, net, x)
+
+# The cascode node stays on Metal1 along the pads on the rail side of the
+# cascode and the switch pair, which keeps it short and off the lanes.
+for net, points in local.items():
+    xs, ys = [x for x, _ in points], {round(y, 3) for _, y in points}
+    if len(ys) != 1:
+        sys.exit(f"{net}: pins of a local net are not in line")
+    y = ys.pop()
+    box(top, "m1", min(xs) - 0.145, y - 0.145, max(xs) + 0.145, y + 0.145)
 
 
 def metal4_column(net, x, points):
