@@ -5,8 +5,8 @@
 replaced by a copy of the simulated vtc_core subcircuit (the extraction
 when the core is drawn) that brings its nets x, y and a out as ports. The
 copy keeps every extracted capacitance and device on those nets, so a run
-sees the loads of the converter. Its VB pin can be tied to VDD, which
-turns the source units off."""
+sees the loads of the converter. Its VB and VC pins can be tied to VDD,
+which turns the source units and their cascode off."""
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -31,8 +31,11 @@ PROBES = ["xp", "yp", "ap", "xn", "yn", "an"]
 
 # Ports of the probe levels. They carry a prefix of their own because the
 # harness already has nets named yp and yn (the TDC inverters' outputs).
-PORTS = ["PROBE_XP", "PROBE_YP", "PROBE_AP", "PROBE_XN", "PROBE_YN", "PROBE_AN", "PROBE_VBP", "PROBE_VBN",
-         "PROBE_LEGP", "PROBE_LEGN"]
+# The last four bring the biasgen outputs out of the top cell.
+LEGS = ["vbp", "vbn", "vcp", "vcn"]
+PORTS = ["PROBE_XP", "PROBE_YP", "PROBE_AP", "PROBE_XN", "PROBE_YN", "PROBE_AN",
+         "PROBE_VBP", "PROBE_VBN", "PROBE_VCP", "PROBE_VCN",
+         "PROBE_LEGBP", "PROBE_LEGBN", "PROBE_LEGCP", "PROBE_LEGCN"]
 
 # Reference level at X, where the ramp hands over to the sensing chain.
 # It sits just under the sensing inverter's DC trip point (0.41 V at typ).
@@ -99,14 +102,15 @@ def probe_top():
         words = line.split()
         first = words[0].lower() if words else ""
         if first == ".subckt":
-            line = line.replace(" lazyslope ", " lazyslope_probe ", 1) + " " + " ".join(PORTS[:-2]) + " vbp vbn"
+            line = " ".join([line.replace(" lazyslope ", " lazyslope_probe ", 1), *PORTS[:-len(LEGS)], *LEGS])
         elif first == ".ends":
             line = ".ends lazyslope_probe"
         elif first in ("xcp", "xcn"):
             half = first[2].upper()
-            if words[8].lower() != f"vb{half.lower()}":
-                raise BlockError(f"{words[0]} of ip/lazyslope.sp takes {words[8]} for VB")
-            words[8] = f"PROBE_VB{half}"
+            for index, pin in ((8, "VB"), (9, "VC")):
+                if words[index].lower() != f"{pin}{half}".lower():
+                    raise BlockError(f"{words[0]} of ip/lazyslope.sp takes {words[index]} for {pin}")
+                words[index] = f"PROBE_{pin}{half}"
             line = " ".join(words[:-1] + [f"PROBE_X{half}", f"PROBE_Y{half}", f"PROBE_A{half}", "vtc_core_probe"])
         seen.add(first)
         lines.append(line)
@@ -158,14 +162,19 @@ def statistics(log):
     return float(seconds[-1]), int(iterations[-1])
 
 
+def block_deck(at, name, stimulus, range_number, source_on, saves, extra=(), gain_code=0):
+    folder = at["folder"]
+    library = probe_library(at["netlist"], folder / f"{name}_probe.sp")
+    bias = LEGS if source_on else ["vdd"] * len(LEGS)
+    return testbench.deck(folder / f"{name}.sp", at["vdd"], stimulus, range_number, gain_code=gain_code,
+                          saves=saves, header=at["header"], netlist=at["netlist"], harness="harness_probe",
+                          ports=[*PROBES, *bias, *LEGS], library=[library], extra=extra)
+
+
 def simulate(at, name, stimulus, range_number, source_on, saves, spans, extra=(), gain_code=0):
     """One transient through spans [(stop, step, bounded)], every node in saves written."""
     folder = at["folder"]
-    library = probe_library(at["netlist"], folder / f"{name}_probe.sp")
-    bias = ["vbp", "vbn"] if source_on else ["vdd", "vdd"]
-    deck = testbench.deck(folder / f"{name}.sp", at["vdd"], stimulus, range_number, gain_code=gain_code,
-                          saves=saves, harness="harness_probe", ports=[*PROBES, *bias, "vbp", "vbn"],
-                          library=[library], extra=extra)
+    deck = block_deck(at, name, stimulus, range_number, source_on, saves, extra, gain_code)
     simulator = Ngspice(deck, folder / f"{name}.log")
     end = spans[-1][0]
     for stop, step, bounded in spans:
@@ -478,7 +487,7 @@ def noise_deck(at, range_number, path, library):
         "",
         f"vdd     vdd    0  dc {volts}",
         "iibias  vdd    ibias  20u",
-        "xbg     vdd 0 ibias vbp vbn vtp vtn biasgen",
+        "xbg     vdd 0 ibias vbp vbn vcp vcn vtp vtn biasgen",
         f"vrange  range  0  dc {pin}",
         "vgain   gain   0  dc 0",
         "vin     ins    0  dc 0.6",
@@ -489,7 +498,7 @@ def noise_deck(at, range_number, path, library):
         f"vhph1b  hph1b  0  dc {volts}",
         "vhph2   hph2   0  dc 0",
         f"vhph2b  hph2b  0  dc {volts}",
-        "xcap    vdd 0 in hph1 hph1b hph2 hph2b vdd range gain gain gain cs cx cy ca vtc_core_probe",
+        "xcap    vdd 0 in hph1 hph1b hph2 hph2b vdd vdd range gain gain gain cs cx cy ca vtc_core_probe",
         "iaa     0  ca  dc 0 ac 0",
         "iax     0  cx  dc 0 ac 0",
         "iay     0  cy  dc 0 ac 0",
@@ -499,7 +508,7 @@ def noise_deck(at, range_number, path, library):
         f"vrph1b  rph1b  0  dc {volts}",
         f"vrph2   rph2   0  dc {volts}",
         "vrph2b  rph2b  0  dc 0",
-        "xramp   vdd 0 in rph1 rph1b rph2 rph2b vbp range gain gain gain rs rx ry ra vtc_core_probe",
+        "xramp   vdd 0 in rph1 rph1b rph2 rph2b vbp vcp range gain gain gain rs rx ry ra vtc_core_probe",
         f"vhold   hold   0  dc {RAMP_HOLD} ac 1",
         f"rhold   hold   rx  {QUIET} noisy=0",
         "",

@@ -19,7 +19,7 @@ CORE_CHILDREN = ["bootswitch", "c2bank", "csource", "sense"]
 
 # An extracted core is flat: one subcircuit with the schematic's ports.
 EXTRACTED = """\
-.subckt vtc_core VDD VSS IN PH1 PH1B PH2 PH2B VB RANGE GAIN2 GAIN1 GAIN0 S
+.subckt vtc_core VDD VSS IN PH1 PH1B PH2 PH2B VB VC RANGE GAIN2 GAIN1 GAIN0 S
 XM1 S x VSS VSS sg13_lv_nmos w=4u l=0.5u
 XM2 S x VDD VDD sg13_lv_pmos w=2u l=0.5u
 C1 x VSS 12f

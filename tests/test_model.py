@@ -1,13 +1,15 @@
 # ----------------------------------------------------------------------
 # test_model.py   converter model against known answers
 # ----------------------------------------------------------------------
+import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from lazyslope import blocks, model
+from lazyslope import blocks, model, testbench
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
@@ -245,10 +247,66 @@ def test_probe_core_brings_out_x_y_and_a(tmp_path, drawn):
     if drawn:
         netlist.write_text(netlist.read_text().replace("C1 x VSS 12f", "C1 x VSS 12f\nC2 y a 3f"))
     text = blocks.probe_library(netlist, tmp_path / "probe.sp").read_text()
-    assert ".subckt vtc_core_probe VDD VSS IN PH1 PH1B PH2 PH2B VB RANGE GAIN2 GAIN1 GAIN0 S x y a" in text
-    assert ("XCP VDD VSS INP ph1 ph1b ph2 ph2b PROBE_VBP RANGE GAIN2 GAIN1 GAIN0 sp PROBE_XP PROBE_YP PROBE_AP "
-            "vtc_core_probe") in text
+    assert ".subckt vtc_core_probe VDD VSS IN PH1 PH1B PH2 PH2B VB VC RANGE GAIN2 GAIN1 GAIN0 S x y a" in text
+    assert ("XCP VDD VSS INP ph1 ph1b ph2 ph2b PROBE_VBP PROBE_VCP RANGE GAIN2 GAIN1 GAIN0 sp PROBE_XP PROBE_YP "
+            "PROBE_AP vtc_core_probe") in text
+    assert ("XCN VDD VSS INN ph1 ph1b ph2 ph2b PROBE_VBN PROBE_VCN RANGE GAIN2 GAIN1 GAIN0 sn PROBE_XN PROBE_YN "
+            "PROBE_AN vtc_core_probe") in text
     assert "lazyslope_probe" in text.split(".subckt harness_probe")[1]
+
+
+def instance_mismatches(deck):
+    """Instances whose node count differs from the ports of a subcircuit
+    defined in the deck or the project files that it includes."""
+    texts = [Path(deck).read_text()]
+    for included in re.findall(r"^\.include\s+(\S+)", texts[0], re.M):
+        if not included.startswith(os.path.expandvars("$PDK_ROOT")):
+            texts.append(Path(included).read_text())
+    lines = [line.split("$")[0].split() for text in texts for line in re.sub(r"\n\+", " ", text).splitlines()]
+    ports = {words[1].lower(): len(words) - 2 for words in lines if words and words[0].lower() == ".subckt"}
+    found = []
+    for words in lines:
+        if not words or words[0][0].lower() != "x":
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        cell = nodes.pop().lower()
+        if cell in ports and len(nodes) != ports[cell]:
+            found.append(f"{words[0]} {cell}: {len(nodes)} nodes for {ports[cell]} ports")
+    return found
+
+
+@pytest.mark.parametrize("source_on", [False, True], ids=["source_off", "source_on"])
+@pytest.mark.parametrize("drawn", [False, True], ids=["schematic", "drawn"])
+def test_block_decks_match_their_ports(tmp_path, drawn, source_on):
+    import test_decks
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    netlist = test_decks.signoff_netlist(tmp_path, drawn)
+    if drawn:
+        netlist.write_text(netlist.read_text().replace("C1 x VSS 12f", "C1 x VSS 12f\nC2 y a 3f"))
+    at = {"vdd": 1.2, "header": header, "netlist": netlist, "folder": tmp_path}
+    deck = blocks.block_deck(at, "ramp", testbench.Stimulus(blocks.PERIOD), 1, source_on, [])
+    assert "harness_probe" in deck.read_text()
+    assert instance_mismatches(deck) == []
+    noise = blocks.noise_deck(at, 1, tmp_path / "noise.sp", blocks.probe_library(netlist, tmp_path / "probe.sp"))
+    assert "vtc_core_probe" in noise.read_text()
+    assert instance_mismatches(noise) == []
+
+
+def test_block_decks_tie_both_source_gates_when_off(tmp_path):
+    import test_decks
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    at = {"vdd": 1.2, "header": header, "netlist": test_decks.signoff_netlist(tmp_path, False), "folder": tmp_path}
+    for source_on, bias in ((False, "vdd vdd vdd vdd"), (True, "vbp vbn vcp vcn")):
+        deck = blocks.block_deck(at, "held", testbench.Stimulus(blocks.PERIOD), 1, source_on, []).read_text()
+        assert f"xp yp ap xn yn an {bias} vbp vbn vcp vcn harness_probe" in deck
+
+
+def test_a_port_mismatch_is_found(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.subckt cell a b c\n.ends\nx1 n1 n2 cell\nx2 n1 n2 n3 cell\n.end\n")
+    assert instance_mismatches(deck) == ["x1 cell: 2 nodes for 3 ports"]
 
 
 def test_probe_core_without_its_nets_fails(tmp_path):
