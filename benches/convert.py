@@ -13,6 +13,36 @@ from lazyslope.ngspice import SimulationError
 RECORD = 64
 SIGNAL_BIN = 31
 SEARCH_LEVELS = 2
+LOW_BINS = (1, 2, 3)
+
+
+def layout(range_number, period, levels, ratio):
+    """Search slots, the gain slot, the sine record and the other range's
+    staircase at the same code, as (slots, chosen, record_first, other, stimulus, end)."""
+    span = testbench.RANGES[range_number]["span"]
+
+    # Two levels a trial choose the code, as in the trim search, and the
+    # printed gain comes from the full staircase at the chosen code.
+    trial_length = 1 + SEARCH_LEVELS
+    slots = [search.staircase(span, search.LEAD + trial_length * slot, SEARCH_LEVELS)
+             for slot in range(search.SLOTS)]
+    chosen = search.staircase(span, search.LEAD + trial_length * search.SLOTS, levels)
+    record_first = chosen[-1][0] + 2
+    record_last = record_first + RECORD - 1
+
+    # The other range runs after the record, so the record starts two cycles
+    # after a staircase at its own range and code. Started two cycles after
+    # the range was switched back, it read bins 1 to 3 of its spectrum 1.2 dB
+    # higher at typ. The sine ends at a zero after the last sample.
+    other, stop = [], 0.0
+    if ratio:
+        other = search.staircase(testbench.RANGES[3 - range_number]["span"], record_last + 1, levels)
+        stop = (record_last + 0.5) * period
+    stimulus = testbench.Stimulus(period, [level for staircase in [*slots, chosen, other] for level in staircase],
+                                  sine_amplitude=span / 2, sine_frequency=SIGNAL_BIN / RECORD / period,
+                                  sine_start=(record_first - 1.32) * period, sine_stop=stop)
+    end = ((other[-1][0] + 1) if other else record_last + 1) * period
+    return slots, chosen, record_first, other, stimulus, end
 
 
 def main():
@@ -25,26 +55,11 @@ def main():
     arguments = parser.parse_args()
 
     period = 1 / arguments.rate
-    span = testbench.RANGES[arguments.range]["span"]
     target = testbench.RANGES[arguments.range]["target"]
-    other = 3 - arguments.range
-
-    # search slots, the gain slot, the other range at the same code, the sine record
-    # Two levels a trial choose the code, as in the trim search, and the
-    # printed gain comes from the full staircase at the chosen code.
-    trial_length = 1 + SEARCH_LEVELS
-    slot_length = 1 + arguments.levels
-    slots = [search.staircase(span, search.LEAD + trial_length * slot, SEARCH_LEVELS)
-             for slot in range(search.SLOTS)]
-    chosen = search.staircase(span, search.LEAD + trial_length * search.SLOTS, arguments.levels)
-    staircases = slots + [chosen]
-    if arguments.ratio:
-        staircases.append(search.staircase(testbench.RANGES[other]["span"], chosen[-1][0] + 1, arguments.levels))
-    record_first = staircases[-1][-1][0] + 2
-    stimulus = testbench.Stimulus(period, [level for staircase in staircases for level in staircase],
-                                  sine_amplitude=span / 2, sine_frequency=SIGNAL_BIN / RECORD / period,
-                                  sine_start=(record_first - 1.32) * period)
-    end = (record_first + RECORD) * period
+    other_range = 3 - arguments.range
+    slots, chosen, record_first, other, stimulus, end = layout(arguments.range, period, arguments.levels,
+                                                               arguments.ratio)
+    record_end = (record_first + RECORD) * period
     session = search.Session("convert", stimulus, arguments.range, end, arguments.step)
     volts = session.volts
 
@@ -56,13 +71,12 @@ def main():
     inputs, chosen_delays = session.staircase_delays(chosen)
     gain = measure.gain(inputs, chosen_delays)
     half_delta = measure.half_gain_delta_pct(inputs, chosen_delays)
+    waves = session.record(["v(outp)", "v(outn)", "i(vdd)"], record_end)
     if arguments.ratio:
-        session.set_range(other)
-        other_gain = session.staircase_gain(staircases[-1])
-        session.set_range(arguments.range)
-        ratio = other_gain / gain if other == 2 else gain / other_gain
-
-    waves = session.finish(["v(outp)", "v(outn)", "i(vdd)"])
+        session.set_range(other_range)
+        other_gain = session.staircase_gain(other)
+        ratio = other_gain / gain if other_range == 2 else gain / other_gain
+    session.close()
 
     time, outp, outn = waves["time"], waves["v(outp)"], waves["v(outn)"]
     starts = [(record_first + index) * period for index in range(RECORD)]
@@ -75,6 +89,7 @@ def main():
         print(f"range_ratio = {ratio:.4f}")
     print(f"conversions = {measure.conversions(time, outp, outn, volts / 2, starts, period)}")
     print(f"thd_db = {measure.thd_db(delays, SIGNAL_BIN):.3f}")
+    print(f"low_bins_dbc = {measure.bins_dbc(delays, SIGNAL_BIN, LOW_BINS):.3f}")
     print(f"dt_span_ps = {np.ptp(delays) * 1e12:.3f}")
     print(f"power_mw = {measure.power_mw(time[inside], waves['i(vdd)'][inside], volts):.4f}")
 

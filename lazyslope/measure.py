@@ -181,6 +181,20 @@ def thd_db(samples, signal_bin):
     return 10 * np.log10(harmonics / power[signal_bin])
 
 
+def bins_dbc(samples, signal_bin, bins):
+    """Power in the given bins of a coherent record against the signal's, in dB.
+    A drift of the mean across the record shows in the lowest bins."""
+    samples = np.asarray(samples, float)
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("the record holds nan or inf")
+    if not all(0 < bin <= len(samples) // 2 for bin in [signal_bin, *bins]):
+        raise MeasureError(f"a record of {len(samples)} samples has no bins {signal_bin}, {list(bins)}")
+    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+    if power[signal_bin] == 0:
+        raise MeasureError("the record has no signal in its bin")
+    return 10 * np.log10(max(sum(power[bin] for bin in bins), 1e-300) / power[signal_bin])
+
+
 def larger(first, second):
     """The value of larger magnitude, with its sign."""
     return first if abs(first) >= abs(second) else second

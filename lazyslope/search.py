@@ -88,11 +88,18 @@ class Session:
         return measure.time_differences(waves["time"], waves["v(outp)"], waves["v(outn)"], self.volts / 2,
                                         [cycle * self.period for cycle in cycles], self.period)
 
+    def record(self, names, stop):
+        """Run to stop at the record step and return the waves so far."""
+        self.simulator.run_until(stop, self.step, self.end)
+        return self.simulator.waves(self.folder / "record.txt", names, end=stop * 0.999)
+
     def finish(self, names):
-        self.simulator.run_until(self.end, self.step, self.end)
-        waves = self.simulator.waves(self.folder / "record.txt", names, end=self.end * 0.999)
-        self.simulator.close()
+        waves = self.record(names, self.end)
+        self.close()
         return waves
+
+    def close(self):
+        self.simulator.close()
 
 
 def staircase(span, first_cycle, levels):

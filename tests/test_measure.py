@@ -37,6 +37,28 @@ def test_thd_refuses_empty_bin():
         measure.thd_db(np.zeros(64), 31)
 
 
+def test_low_bins_of_known_tones():
+    index = np.arange(64)
+    samples = np.sin(2 * np.pi * 31 * index / 64) + 0.01 * np.cos(2 * np.pi * index / 64)
+    assert measure.bins_dbc(samples, 31, [1]) == pytest.approx(-40.0, abs=1e-6)
+    samples += 0.01 * np.sin(2 * np.pi * 3 * index / 64)
+    assert measure.bins_dbc(samples, 31, [1, 2, 3]) == pytest.approx(-40.0 + 10 * np.log10(2), abs=1e-6)
+
+
+def test_low_bins_see_a_drift_that_thd_folds_in():
+    index = np.arange(64)
+    tone = 100e-12 * np.sin(2 * np.pi * 31 * index / 64)
+    drift = -5e-12 * np.exp(-index / 20)
+    assert measure.bins_dbc(tone, 31, [1, 2, 3]) < -200
+    assert measure.bins_dbc(tone + drift, 31, [1, 2, 3]) > -40
+    assert measure.thd_db(tone + drift, 31) > measure.thd_db(tone, 31) + 100
+
+
+def test_low_bins_refuse_bins_past_nyquist():
+    with pytest.raises(measure.MeasureError):
+        measure.bins_dbc(np.sin(2 * np.pi * 31 * np.arange(64) / 64), 31, [33])
+
+
 # edge times and gain
 def test_time_differences_of_known_edges():
     waves = outputs("outputs_good.txt", end=4 * PERIOD)
