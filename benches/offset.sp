@@ -1,4 +1,4 @@
-* lazyslope offset bench: zero input, untrimmed, both ranges
+* lazyslope offset bench: zero input, untrimmed, both ranges, slowest gain code
 * ----------------------------------------------------------------------
 * offset.sp   time offset at zero input in both ranges
 * ----------------------------------------------------------------------
@@ -21,10 +21,15 @@ VINN   inns   0  0.6
 * legs (about 4 ns) have settled from the operating point.
 VRANGE range  0  pwl(0 0 {switch} 0 {switch+50p} {vdd})
 
-* gain code 100, trim code 10000
-VGAIN2 gain2  0  {vdd}
-VGAIN1 gain1  0  0
-VGAIN0 gain0  0  0
+* gain code, trim code 10000
+* The offset is read at the lowest gain code in use at any corner, the
+* least current and the slowest ramp. The searches of convert_r1 and
+* convert_r2 are expected to pick 001 at fast_hot, 011 at typ and 101 at
+* slow_cold, and their runs on the extracted core set this value.
+.param gain_code=1
+VGAIN2 gain2  0  {vdd*floor(gain_code/4)}
+VGAIN1 gain1  0  {vdd*(floor(gain_code/2)-2*floor(gain_code/4))}
+VGAIN0 gain0  0  {vdd*(gain_code-2*floor(gain_code/2))}
 VTRIM4 trim4  0  {vdd}
 VTRIM3 trim3  0  0
 VTRIM2 trim2  0  0
