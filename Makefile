@@ -102,14 +102,14 @@ schematic-trim: schematic-trim-typ schematic-trim-slow_cold schematic-trim-fast_
 schematic-trim-%:
 	signoff sim $(CONFIG) trim_search --schematic --corner $* --out build/schematic/trim_$* -j $(JOBS)
 
-# The corners run at the codes that convert_r1 picked on the extracted core
-# in the clean-clone CI run of 37f9fbf (101 at slow_cold, 000 at fast_hot).
+# The corners run at the codes that convert_r1 picks on the extracted core
+# (110 at slow_cold, 010 at fast_hot).
 power: layout
 	signoff sim $(CONFIG) power --corner typ --out build/power
 
 power-corners: layout
-	signoff sim $(CONFIG) power --corner slow_cold -D power_code=5 --out build/power_slow_cold
-	signoff sim $(CONFIG) power --corner fast_hot -D power_code=0 --out build/power_fast_hot
+	signoff sim $(CONFIG) power --corner slow_cold -D power_code=6 --out build/power_slow_cold
+	signoff sim $(CONFIG) power --corner fast_hot -D power_code=2 --out build/power_fast_hot
 
 # Datasheet tables and plots from one signoff run and the runs above. The
 # results target also rewrites the README's table from the same run.
@@ -149,6 +149,10 @@ crossings: layout
 .PHONY: layout
 layout: build/layout/vtc_core.gds
 
+# klayout -zz exits 0 even when the script stops, so the old drawing is
+# removed first and its absence is the failure.
 build/layout/vtc_core.gds: layout/vtc_core.py
 	mkdir -p build/layout
+	rm -f $@
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vtc_core.py
+	test -s $@

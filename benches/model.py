@@ -14,9 +14,8 @@ import numpy as np
 from lazyslope import blocks, measure, model, testbench
 from lazyslope.ngspice import Ngspice, SimulationError
 
-# Both ranges are compared at gain code 000, the code that the search
-# picks at typ in both, with no search.
-GAIN_CODE = 0
+# Both ranges are compared at the block runs' gain code, with no search.
+GAIN_CODE = blocks.GAIN_CODE
 PERIOD = blocks.PERIOD
 RATE = 1 / PERIOD
 FREQUENCY_BINS = (103, 513, 1025, 1537, model.NOISE_BIN)

@@ -23,10 +23,10 @@ VRANGE range  0  pwl(0 0 {switch} 0 {switch+50p} {vdd})
 
 * gain code, trim code 10000
 * The offset is read at the lowest gain code in use at any corner, the
-* least current and the slowest ramp. The searches of convert_r1 and
-* convert_r2 are expected to pick 001 at fast_hot, 011 at typ and 101 at
-* slow_cold, and their runs on the extracted core set this value.
-.param gain_code=1
+* least current and the slowest ramp. On the extracted core the searches
+* of convert_r1 and convert_r2 pick 010 at fast_hot, 011 or 100 at typ
+* and 110 at slow_cold.
+.param gain_code=2
 VGAIN2 gain2  0  {vdd*floor(gain_code/4)}
 VGAIN1 gain1  0  {vdd*(floor(gain_code/2)-2*floor(gain_code/4))}
 VGAIN0 gain0  0  {vdd*(gain_code-2*floor(gain_code/2))}

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------
 * csource.sp   PMOS ramp source, steered by a cascode pair
 * ----------------------------------------------------------------------
-.subckt csource VDD VSS X VB VC ENB S GAIN2 GAIN1 GAIN0
+.subckt csource VDD VSS X VB VC ENB SB GAIN2 GAIN1 GAIN0
 
 * gain bit complements
 XMI0P  g0b    GAIN0  VDD    VDD  sg13_lv_pmos  w=0.5u   l=0.13u         $ static pin, minimum size
@@ -43,30 +43,34 @@ XMO2N  o2     g2b    VC     VSS  sg13_lv_nmos  w=0.3u   l=0.13u
 * cascode and steering pair
 * Headroom at slow_cold and 1.08 V, code 101: VC at 0.14 V puts the common
 * drain at 0.80 V, so the units keep 0.28 V, and the cascode and XMSX hold
-* the current within 0.5% with X up to 0.68 V, above the 0.59 V trip
+* the current within 0.5% with X up to 0.65 V, above the 0.59 V trip
 * point. The cascode's gate never moves, so no gate charge reaches VC, VB
 * sees no swing, and the common drain is the same whether the pair sends
 * the current to X or to VSS.
 XMC    cs     VC     drain  VDD  sg13_lv_pmos  w=24u    l=0.3u   ng=4   $ 1.5u a unit at mid code
-XMSX   X      ramp   cs     VDD  sg13_lv_pmos  w=20u    l=0.13u  ng=4   $ to X, saturated while X is under its threshold
-XMSD   VSS    dump   cs     VDD  sg13_lv_pmos  w=20u    l=0.13u  ng=4   $ to VSS, matched to XMSX
+XMSX   X      ENB    cs     VDD  sg13_lv_pmos  w=14u    l=0.13u  ng=4   $ to X, saturated while X is under its threshold
+XMSD   VSS    dump   cs     VDD  sg13_lv_pmos  w=14u    l=0.13u  ng=4   $ to VSS, matched to XMSX
 
-* steering drive
-* Both switches are on together at each change, so that the cascode never
-* loses its drain. XMSX turns on one stage before XMSD turns off, and at
-* the crossing S turns XMSD on one stage before XMSX turns off. In the
-* start overlap both switches are saturated, since X starts below their
-* threshold, so the current splits by their gates alone and not by the
-* input.
+* turn-on kick and pedestal
+* ENB's fall couples about 60 mV out of X through XMSX's overlap. A dummy
+* with both ends on X takes the opposite edge, puts that charge back and
+* adds twice as much again as a pedestal that is the same for every input,
+* which wins about 70 ps at slow_cold, where the latest crossing comes close
+* to the fall of PH2. X stays below the dummy's threshold there, so it never
+* inverts.
 XMENP  en     ENB    VDD    VDD  sg13_lv_pmos  w=2u     l=0.13u
 XMENN  en     ENB    VSS    VSS  sg13_lv_nmos  w=1u     l=0.13u
-XMRP   ramp   en     VDD    VDD  sg13_lv_pmos  w=1u     l=0.13u         $ ramp stop, not timed
-XMRN   ramp   en     VSS    VSS  sg13_lv_nmos  w=4u     l=0.13u         $ ramp start, 35 fF of gate
-XMDAP1 dumpb  en     VDD    VDD  sg13_lv_pmos  w=1u     l=0.13u
-XMDAP2 dumpb  S      VDD    VDD  sg13_lv_pmos  w=1u     l=0.13u
-XMDAN1 dumpb  en     dstk   VSS  sg13_lv_nmos  w=1u     l=0.13u
-XMDAN2 dstk   S      VSS    VSS  sg13_lv_nmos  w=1u     l=0.13u
-XMDP   dump   dumpb  VDD    VDD  sg13_lv_pmos  w=2u     l=0.13u         $ dump off after the ramp has started
-XMDN   dump   dumpb  VSS    VSS  sg13_lv_nmos  w=2u     l=0.13u         $ dump on at the crossing
+XMK    X      en     X      VDD  sg13_lv_pmos  w=7u     l=0.13u  ng=2   $ 14 um of overlap edge, as XMSX on X
+
+* steering drive
+* Both switches are on together at the stop, so that the cascode never
+* loses its drain: SB, one stage ahead of S, turns XMSD on before S turns
+* ENB and XMSX off. At the start XMSD turns off as ENB falls. The current
+* splits by the gates alone there, because both switches are saturated
+* while X is below their threshold.
+XMGP1  gdp    ENB    VDD    VDD  sg13_lv_pmos  w=8u     l=0.13u  ng=2  $ dump off, 10 fF of wire
+XMGP2  dump   SB     gdp    VDD  sg13_lv_pmos  w=8u     l=0.13u  ng=2
+XMGN1  dump   ENB    VSS    VSS  sg13_lv_nmos  w=1u     l=0.13u         $ dump on after PH2 without a crossing
+XMGN2  dump   SB     VSS    VSS  sg13_lv_nmos  w=2u     l=0.13u         $ dump on at the crossing
 
 .ends csource

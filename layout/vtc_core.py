@@ -45,15 +45,15 @@ CORE = {
     "mr":    ("nmos",  4.0,   0.13, 1,  "x",     "RANGE", "inner", "VSS"),
     "mz":    ("nmos",  0.5,   0.13, 1,  "inner", "PH1",   "VSS",   "VSS"),
     # X and Y resets
-    "mrx":   ("nmos",  2.0,   0.13, 1,  "x",     "PH1",   "VSS",   "VSS"),
+    "mrx":   ("nmos",  4.0,   0.13, 1,  "x",     "PH1",   "VSS",   "VSS"),
     "mry":   ("nmos",  1.0,   0.13, 1,  "y",     "PH1",   "VSS",   "VSS"),
     # local PH2 and enable NAND
     "mlp":   ("pmos",  3.0,   0.13, 1,  "ph2l",  "PH2B",  "VDD",   "VDD"),
     "mln":   ("nmos",  1.0,   0.13, 1,  "ph2l",  "PH2B",  "VSS",   "VSS"),
     "mnap1": ("pmos",  1.0,   0.13, 1,  "enb",   "ph2l",  "VDD",   "VDD"),
     "mnap2": ("pmos",  1.0,   0.13, 1,  "enb",   "S",     "VDD",   "VDD"),
-    "mnan1": ("nmos",  3.0,   0.13, 1,  "enb",   "ph2l",  "stack", "VSS"),
-    "mnan2": ("nmos",  2.0,   0.13, 1,  "stack", "S",     "VSS",   "VSS"),
+    "mnan1": ("nmos",  6.0,   0.13, 2,  "enb",   "ph2l",  "stack", "VSS"),
+    "mnan2": ("nmos",  6.0,   0.13, 2,  "stack", "S",     "VSS",   "VSS"),
     # csource gain bit complements
     "mi0p":  ("pmos",  0.5,   0.13, 1,  "g0b",   "GAIN0", "VDD",   "VDD"),
     "mi0n":  ("nmos",  0.3,   0.13, 1,  "g0b",   "GAIN0", "VSS",   "VSS"),
@@ -75,28 +75,25 @@ CORE = {
     "mo1n":  ("nmos",  0.3,   0.13, 1,  "o1",    "g1b",   "VC",    "VSS"),
     "mo2p":  ("pmos",  0.5,   0.13, 1,  "o2",    "g2b",   "VDD",   "VDD"),
     "mo2n":  ("nmos",  0.3,   0.13, 1,  "o2",    "g2b",   "VC",    "VSS"),
-    # csource cascode and steering pair
+    # csource cascode, steering pair and turn-on dummy
     "mc":    ("pmos", 24.0,   0.3,  4,  "cs",    "VC",    "drain", "VDD"),
-    "msx":   ("pmos", 14.0,   0.13, 4,  "x",     "ramp",  "cs",    "VDD"),
+    "msx":   ("pmos", 14.0,   0.13, 4,  "x",     "enb",   "cs",    "VDD"),
     "msd":   ("pmos", 14.0,   0.13, 4,  "VSS",   "dump",  "cs",    "VDD"),
+    "mk":    ("pmos",  7.0,   0.13, 2,  "x",     "en",    "x",     "VDD"),
     # csource steering drive
     "menp":  ("pmos",  2.0,   0.13, 1,  "en",    "enb",   "VDD",   "VDD"),
     "menn":  ("nmos",  1.0,   0.13, 1,  "en",    "enb",   "VSS",   "VSS"),
-    "mrp":   ("pmos",  1.0,   0.13, 1,  "ramp",  "en",    "VDD",   "VDD"),
-    "mrn":   ("nmos",  3.0,   0.13, 1,  "ramp",  "en",    "VSS",   "VSS"),
-    "mdap1": ("pmos",  1.0,   0.13, 1,  "dumpb", "en",    "VDD",   "VDD"),
-    "mdap2": ("pmos",  1.0,   0.13, 1,  "dumpb", "S",     "VDD",   "VDD"),
-    "mdan1": ("nmos",  1.0,   0.13, 1,  "dumpb", "en",    "dstk",  "VSS"),
-    "mdan2": ("nmos",  1.0,   0.13, 1,  "dstk",  "S",     "VSS",   "VSS"),
-    "mdp":   ("pmos",  2.0,   0.13, 1,  "dump",  "dumpb", "VDD",   "VDD"),
-    "mdn":   ("nmos",  2.0,   0.13, 1,  "dump",  "dumpb", "VSS",   "VSS"),
+    "mgp1":  ("pmos",  8.0,   0.13, 2,  "gdp",   "enb",   "VDD",   "VDD"),
+    "mgp2":  ("pmos",  8.0,   0.13, 2,  "dump",  "sy",    "gdp",   "VDD"),
+    "mgn1":  ("nmos",  1.0,   0.13, 1,  "dump",  "enb",   "VSS",   "VSS"),
+    "mgn2":  ("nmos",  2.0,   0.13, 1,  "dump",  "sy",    "VSS",   "VSS"),
     # sense: skewed inverter and edge sharpener
     "msn":   ("nmos",  4.0,   0.5,  1,  "sx",    "x",     "VSS",   "VSS"),
     "msp":   ("pmos",  2.0,   0.5,  1,  "sx",    "x",     "VDD",   "VDD"),
-    "msn2":  ("nmos",  2.0,   0.13, 1,  "sy",    "sx",    "VSS",   "VSS"),
-    "msp2":  ("pmos",  2.0,   0.13, 1,  "sy",    "sx",    "VDD",   "VDD"),
-    "msn3":  ("nmos",  3.0,   0.13, 1,  "S",     "sy",    "VSS",   "VSS"),
-    "msp3":  ("pmos",  4.0,   0.13, 1,  "S",     "sy",    "VDD",   "VDD"),
+    "msn2":  ("nmos",  4.0,   0.13, 1,  "sy",    "sx",    "VSS",   "VSS"),
+    "msp2":  ("pmos",  4.0,   0.13, 1,  "sy",    "sx",    "VDD",   "VDD"),
+    "msn3":  ("nmos",  6.0,   0.13, 2,  "S",     "sy",    "VSS",   "VSS"),
+    "msp3":  ("pmos",  8.0,   0.13, 2,  "S",     "sy",    "VDD",   "VDD"),
 }
 
 # csource units: XMSB 11, XMS0 1, XMS1 2, XMS2 4, all 3u by 1.5u with the
@@ -111,7 +108,7 @@ CAPS = {
     "c1":  ("a",     "VSS",  4.03,  4.03),   # XC1A..XC1D, 4 units
     "cf":  ("x",     "y",    4.03,  4.03),   # c2bank XCF1, XCF2
     "cs":  ("inner", "y",    4.03,  4.03),   # c2bank XCS1, XCS2
-    "ct":  ("inner", "y",    3.16,  3.16),   # c2bank XCS3, ratio trim
+    "ct":  ("inner", "y",    3.07,  3.07),   # c2bank XCS3 and XCS4, ratio trim
     "cb":  ("cbt",   "cbb",  12.0,  12.0),   # bootswitch XCB
 }
 
@@ -128,10 +125,10 @@ VDD_ORDER = ["mdp", "map", "mpu", "mgp"]
 # has no room left. The drive and NAND NMOS follow under their partners,
 # which keeps the enable and dump edges on short wires.
 R4_ORDER = ["mi0p", "mo0p", "mb0", "mo0", "mi1p", "mo1p", "mb1", "mo1", "mi2p", "mo2p", "mb2", "mo2",
-            "mc", "msd", "msx", "mdp", "mdap2", "mdap1", "mrp", "menp", "mnap2", "mnap1", "mlp"]
+            "mc", "msd", "msx", "mk", "mgp2", "mgp1", "menp", "mnap2", "mnap1", "mlp"]
 R5_ORDER = ["mi0n", "mo0n", "mi1n", "mo1n", "mi2n", "mo2n", "mry", "mz", "mr", "mrx", "msn", "msn2", "msn3"]
 R5_WELL = ["msp", "msp2", "msp3"]
-R5_DRIVE = ["mdn", "mdan2", "mdan1", "mrn", "menn", "mnan2", "mnan1", "mln"]
+R5_DRIVE = ["mgn2", "mgn1", "menn", "mnan2", "mnan1", "mln"]
 
 # ----------------------------------------------------------------------
 # wiring tables
@@ -158,11 +155,11 @@ LANES = {
     # VC runs between VSS and the static gain nets, so that no edge couples
     # into the cascode gate.
     "C": [["VSS", "stack", "PH2B"],
-          ["VC"],
-          ["GAIN0", "o0", "GAIN2", "dump", "enb"],
-          ["g0b", "g1b", "y", "ramp", "ph2l"],
-          ["GAIN1", "g2b", "sx", "dumpb"],
-          ["o1", "inner", "sy", "dstk"],
+          ["VC", "dump"],
+          ["GAIN0", "o0", "GAIN2", "enb"],
+          ["g0b", "g1b", "y", "ph2l"],
+          ["GAIN1", "g2b", "sx", "gdp"],
+          ["o1", "inner", "sy"],
           ["PH1", "S"],
           ["o2", "en"],
           ["RANGE", "x"]],
@@ -615,7 +612,7 @@ def metal4_column(net, x, points):
 # islands in the gap between the two inner rows. The small ratio trim (t)
 # sits centred in a unit's place.
 ARRAY = ["ddddddd",
-         "ddixaad",
+         "dtixaad",
          "dtixaad",
          "ddddddd"]
 LETTERS = {"a": "c1", "x": "cf", "i": "cs", "t": "ct"}
@@ -692,11 +689,8 @@ strips = [pya.DBox(min(x, drops[net][0]) - SQUARE, y - SQUARE, max(x, drops[net]
           for net, (x, y) in islands.items()]
 holes = region(strips, SHEET_SPACE)
 
-# A dummy inside the C2 block keeps its bottom plate off the Y sheet, on
-# a VSS notch that joins the ring below it.
 c2_block = bounds(members["x"] + members["i"] + members["t"])
-inside = [slot for slot in slots["d"] if c2_block.contains(slot.center())]
-y_sheet = region([c2_block], ENCLOSURE) - region(inside, ENCLOSURE + SHEET_SPACE)
+y_sheet = region([c2_block], ENCLOSURE)
 vss_sheet = region([bounds(sum(members.values(), []))], ENCLOSURE) - y_sheet.sized(dbu(SHEET_SPACE))
 vss_sheet += region([pya.DBox(0.3, array_bottom + 1.5, array_left, array_bottom + 2.5)])
 draw_region("m5", "y", y_sheet - holes)

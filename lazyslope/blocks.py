@@ -25,6 +25,11 @@ LEAD = search.LEAD
 # 25 ns, which a record after the convert bench's search never sees. Runs
 # that read edge times for the model wait this many cycles at free steps.
 SETTLED_LEAD = 24
+
+# Every block run, and the model bench's records, take gain code 011, the
+# code that the search picks at typ in range 1 on the extracted core. Range 2
+# picks 100 there, and its gain at 011 is inside its own window too.
+GAIN_CODE = 3
 PHASE = "v(xbench.xdut.ph2)"
 HALVES = {"p": 1.0, "n": -1.0}
 PROBES = ["xp", "yp", "ap", "xn", "yn", "an"]
@@ -162,7 +167,7 @@ def statistics(log):
     return float(seconds[-1]), int(iterations[-1])
 
 
-def block_deck(at, name, stimulus, range_number, source_on, saves, extra=(), gain_code=0):
+def block_deck(at, name, stimulus, range_number, source_on, saves, extra=(), gain_code=GAIN_CODE):
     folder = at["folder"]
     library = probe_library(at["netlist"], folder / f"{name}_probe.sp")
     bias = LEGS if source_on else ["vdd"] * len(LEGS)
@@ -171,7 +176,7 @@ def block_deck(at, name, stimulus, range_number, source_on, saves, extra=(), gai
                           ports=[*PROBES, *bias, *LEGS], library=[library], extra=extra)
 
 
-def simulate(at, name, stimulus, range_number, source_on, saves, spans, extra=(), gain_code=0):
+def simulate(at, name, stimulus, range_number, source_on, saves, spans, extra=(), gain_code=GAIN_CODE):
     """One transient through spans [(stop, step, bounded)], every node in saves written."""
     folder = at["folder"]
     deck = block_deck(at, name, stimulus, range_number, source_on, saves, extra, gain_code)
@@ -493,7 +498,8 @@ def noise_deck(at, range_number, path, library):
         "iibias  vdd    ibias  20u",
         "xbg     vdd 0 ibias vbp vbn vcp vcn vtp vtn biasgen",
         f"vrange  range  0  dc {pin}",
-        "vgain   gain   0  dc 0",
+        *[f"vgain{bit}  gain{bit}  0  dc {value * volts:g}"
+          for bit, value in zip((2, 1, 0), testbench.bits(GAIN_CODE, 3))],
         "vin     ins    0  dc 0.6",
         "rin     ins    in  50",
         "",
@@ -502,7 +508,7 @@ def noise_deck(at, range_number, path, library):
         f"vhph1b  hph1b  0  dc {volts}",
         "vhph2   hph2   0  dc 0",
         f"vhph2b  hph2b  0  dc {volts}",
-        "xcap    vdd 0 in hph1 hph1b hph2 hph2b vdd vdd range gain gain gain cs cx cy ca vtc_core_probe",
+        "xcap    vdd 0 in hph1 hph1b hph2 hph2b vdd vdd range gain2 gain1 gain0 cs cx cy ca vtc_core_probe",
         "iaa     0  ca  dc 0 ac 0",
         "iax     0  cx  dc 0 ac 0",
         "iay     0  cy  dc 0 ac 0",
@@ -512,7 +518,7 @@ def noise_deck(at, range_number, path, library):
         f"vrph1b  rph1b  0  dc {volts}",
         f"vrph2   rph2   0  dc {volts}",
         "vrph2b  rph2b  0  dc 0",
-        "xramp   vdd 0 in rph1 rph1b rph2 rph2b vbp vcp range gain gain gain rs rx ry ra vtc_core_probe",
+        "xramp   vdd 0 in rph1 rph1b rph2 rph2b vbp vcp range gain2 gain1 gain0 rs rx ry ra vtc_core_probe",
         f"vhold   hold   0  dc {RAMP_HOLD} ac 1",
         f"rhold   hold   rx  {QUIET} noisy=0",
         "",
