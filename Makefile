@@ -66,11 +66,10 @@ model: layout
 margin: layout
 	signoff sim $(CONFIG) margin --corner typ,slow_cold,fast_hot --out build/margin -j 3
 
-# real against ideal charging path
-# These run on the schematic core while the layout is redrawn. Give
-# COMPARE_VIEW= to run them on the extraction.
-COMPARE_VIEW  ?= --schematic
-COMPARE_CODES ?= 000 101
+# real against ideal charging path, on the extracted core unless
+# COMPARE_VIEW=--schematic is given
+COMPARE_VIEW  ?=
+COMPARE_CODES ?= 010 110
 
 compare: $(if $(COMPARE_VIEW),,layout)
 	signoff sim $(CONFIG) compare $(COMPARE_VIEW) --corner typ,slow_cold,fast_hot --out build/compare -j 3

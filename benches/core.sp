@@ -52,10 +52,12 @@ VIN    ins    0      pwl(0 0.6
 + {at(first2+8)} {low2+7*step2} {at(first2+8)+edge} {low2+8*step2})
 RIN    ins    in     50
 
-* range, gain code 100 and trim code 10000
+* range, gain code 110 and trim code 10000
+* Code 110 is the code that the gain search picks at slow_cold, where the
+* latest crossing comes closest to the fall of PH2.
 VRANGE range  0      pwl(0 0 {at(first2-1)} 0 {at(first2-1)+edge} {vdd})
 VGAIN2 gain2  0      {vdd}
-VGAIN1 gain1  0      0
+VGAIN1 gain1  0      {vdd}
 VGAIN0 gain0  0      0
 
 * drivers

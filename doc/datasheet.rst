@@ -40,12 +40,12 @@ loads when untrimmed.
 ::
 
                  CLK --> pulsegen --> PH1 PH1B PH2 PH2B ----------+ (both halves)
-               IBIAS --> biasgen  --> VBP  VBN  VTP  VTN          |
-                                       |    |    |    |           |
+               IBIAS --> biasgen  --> VBP VCP VBN VCN VTP VTN      |
+                                       |   |   |   |   |   |      |
    INP --> vtc_core: S1 - C1 - S2 - c2bank - X - sense --> trim --> outbuf --> OUTP
                                             |            (TRIM4..0)
-                                csource (VBP, GAIN2..0)
-   INN --> vtc_core (VBN) -------------------------------> trim --> outbuf --> OUTN
+                                csource (VBP, VCP, GAIN2..0)
+   INN --> vtc_core (VBN, VCN) --------------------------> trim --> outbuf --> OUTN
                                                          (held at 10000)
 
 Each block is one SPICE subcircuit, listed below.
@@ -63,13 +63,15 @@ Each block is one SPICE subcircuit, listed below.
        the clock
    * - biasgen
      - ``ip/biasgen.sp``
-     - Mirror of IBIAS into four separate PMOS gate legs, one for each
-       source and each trim, each with its own decoupling
+     - Mirror of IBIAS into separate PMOS gate legs, each with its own
+       decoupling: a source leg and a cascode-bias leg for each half, and a
+       trim leg for each half
    * - vtc_core
      - ``ip/vtc_core.sp``
      - One half-channel with S1, C1, S2, the C2 bank, the reset switches,
-       the ramp source with its coarse path, and the sensing inverter with
-       two sharpening stages. This is the drawn block
+       the ramp source (a current-steering cell with its coarse path), and
+       the sensing inverter with two sharpening stages. This is the drawn
+       block
    * - trim
      - ``ip/trim.sp``
      - 5-bit switched-MIM delay, current-starved from its own bias leg
@@ -90,7 +92,14 @@ failing case.
        switches Y (R1)
      - A switch on Y would open while Y follows X up the ramp and kink the
        range-2 gain within one record
-   * - Every coarse branch is steered between X and its own dump (S7)
+   * - The source units feed a static cascode, and a matched switch pair
+       under it steers the current to X or to VSS (T1)
+     - A transmission gate and a dump held the units' drain at different
+       voltages and split the current by X, which took about 200 ps/V off
+       the gain and widened its spread over the corners beyond the coarse
+       path's reach
+   * - An off coarse branch goes to VSS through a copy of the cascode at
+       the same current density (S7, T1)
      - An off branch left floating on the common drain swung with X and
        cost 14 to 20 dB of THD
    * - Two sharpening stages follow the sensing inverter, and the trim
@@ -133,7 +142,8 @@ block that uses it.
      - 400 MS/s sampling clock, 50% duty
    * - IBIAS
      - input
-     - 20 uA into the pin
+     - 20 uA into the pin, which sits at two NMOS gate-source voltages
+       (0.68 V at typ, 0.83 V at slow_cold)
    * - RANGE
      - static
      - 0 selects 1.0 Vpp, 1 selects 0.5 Vpp (section 6)
@@ -231,9 +241,10 @@ The figures are measured as follows.
      - Least-squares slope of a nine-level staircase across 90% of full
        scale, at the code that the coarse search chose
    * - Untrimmed offset
-     - Zero input, trim 10000, gain code 100, the value of larger magnitude
-       of the two ranges, 30 mismatch samples at typ, 3 sigma about the
-       mean
+     - Zero input, trim 10000, gain code 010 (the lowest code that the
+       search picks at any corner, so the slowest ramp in use), the value of
+       larger magnitude of the two ranges, 30 mismatch samples at typ, 3
+       sigma about the mean
    * - Trimmed offset
      - The coarse search and then the trim search at zero input in each
        range, the residual of larger magnitude, 5 mismatch samples a corner
@@ -252,7 +263,7 @@ The figures are measured as follows.
 
 .. include:: tables/rows.rst
 
-Gains are taken after the coarse search and offsets at gain code 100
+Gains are taken after the coarse search and offsets at gain code 010
 (untrimmed) or after the trim search. The 500 MS/s rows are stretch rows at
 typ, with a 242.19 MHz input. A row marked pending has no figure yet or is
 missed, and stands in the pending list (``signoff/pending``) with its
@@ -264,16 +275,11 @@ list pulsegen, biasgen, trim and outbuf as simulated from their netlists.
 5.2 Schematic and extracted
 ---------------------------
 
-.. include:: tables/schematic.rst
-
-.. include:: tables/search.rst
-
-The C2 trim unit and the coarse base are set against the extraction, whose
-wiring on the source's drain lowers the gain (design review, section 4,
-S8). The schematic therefore takes other codes than the extraction, and its
-range ratio is lower. Note that the power rows are judged at typ alone, and
-the schematic run prints power at the other corners too, which the table
-leaves out.
+The schematic runs of the datasheet's earlier release simulated the
+previous charging path (a transmission gate and a dump), and they were not
+repeated for the steering cell of this release, so no schematic column is
+given. The codes that the coarse search picks on the extracted core are
+in the results table of the README.
 
 5.3 Crossings
 -------------
@@ -301,15 +307,20 @@ switches Y.
      - 1.0 Vpp
      - 320 ps/V within 5%
    * - 1
-     - 115.5 fF (two fixed units, and two switched units with a 15.5 fF
-       trim unit)
+     - 129.2 fF (two fixed units, and two switched units with two 14.6 fF
+       trim units)
      - 0.5 Vpp
      - 640 ps/V within 5%
 
-The coarse code steers binary branches of source units onto X
-(``ip/csource.sp``). Every unit conducts at every code, and a branch that
-is off goes to its own dump, so the load on the bias leg does not change
-with the code. A unit carries about 5.6 uA at typ.
+The coarse code steers binary branches of source units onto the common
+drain of the source (``ip/csource.sp``). The units run at about 0.25 V of
+overdrive under a static cascode biased by VC, and a matched pair of
+switches under the cascode sends the whole current to X during the ramp
+and to VSS otherwise, so the units' drain holds one voltage in both states
+and the current that reaches X does not depend on X. A branch that is off
+goes to VSS through a copy of the cascode at the same current density,
+so every unit conducts at every code and sees the same drain voltage. A
+unit carries about 5.2 uA at typ.
 
 .. list-table::
    :header-rows: 1
@@ -319,14 +330,19 @@ with the code. A unit carries about 5.6 uA at typ.
      - Source units on X
      - Gain
    * - 000
-     - 10.5
+     - 11
      - highest
    * - code k
-     - 10.5 + k
+     - 11 + k
      - falls as k rises
    * - 111
-     - 17.5
+     - 18
      - lowest
+
+The gain spreads about 1.31 to 1 over the corners at one code, and the
+path reaches 1.42 to 1 between codes 001 and 110, so every corner keeps a
+code to spare on each side. The gain times the current is constant from
+code to code, since nothing in the path splits the current by X.
 
 The gain at each code and corner is given below, and drawn from the same
 run.
@@ -362,10 +378,10 @@ code, because the untrimmed offset depends on both.
 =========
 
 One period is 2.5 ns. PH1 (track and reset) follows CLK low and PH2
-(convert) follows CLK high, with a non-overlap gap on each side. X is held
-at VSS in PH1 and floats only in the gap, so the ramp starts with the
-charge sharing. The source is switched off about 40 ps after the sensing
-output falls, which holds X near 0.6 V for the rest of PH2.
+(convert) follows CLK high, with a non-overlap gap on each side. X is held at VSS in PH1 and floats only in the gap, so the ramp
+starts with the charge sharing. The source's current goes back to VSS as
+soon as the sensing chain trips, one stage ahead of the end of the ramp,
+so the cascode never loses its drain.
 
 .. include:: tables/timing.rst
 

@@ -443,3 +443,111 @@ is left comes from the ramp, the capacitance at X and the sensing chain
 together. The coupling between the halves is not in the model (make
 coupling reads about 0.5 ps, listed), and the time step is covered by the
 halving run, which moved THD by 0.12 dB (section 2).
+
+6. Third review
+===============
+
+The third review read the landed design after the core was drawn and the
+model built, from its netlists, a clean-clone CI run and independent
+records on the extracted core. The rows below hold what this release did
+with each finding and the run that covers it. T3 to T6 and T9 are left for
+later releases and stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 32 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - high
+     - The charging path moved the gain differently at each corner. Codes
+       fitted G = Cs'/I - k with k near 200 ps/V on the extracted core, and
+       the gain spread 1.54 to 1 against 1.29 to 1 for an ideal steered
+       source, so gain_r1 and gain_r2 missed at fast_hot and at the 1.08 V
+       crossings with bcs passives.
+     - The path is a current-steering cell (``ip/csource.sp``): 18 units of
+       3 um by 1.5 um at about 0.25 V of overdrive, a static cascode biased
+       by VC, and a matched switch pair under it to X and to VSS, with each
+       off branch taken to VSS through a cascode copy. VC comes from a leg
+       of its own in each half, and the source legs take NMOS cascodes and
+       a cascode copy over their diode, so the code-100 current holds
+       within 1.3% over the corners (``ip/biasgen.sp``). The plan's
+       cascodes switched at the gate between VC and VDD were tried first
+       and pulled VC up by 0.3 V with their gate charge (failure notes,
+       section 7), so the gates that switch are those of the pair, and they
+       swing between the rails. The base is 11 units with steps of one.
+     - gain_r1 and gain_r2 at the three corners (CI) and the five
+       crossings (``make crossings``); ``make compare`` for the real path
+       against an ideal source of the same code's current; ``make gains``
+       for G times I across codes. Old-path probe runs that hold VB and the
+       off-branch nodes are in the failure notes, section 7.
+   * - T2
+     - high
+     - offset_untrimmed was read at gain code 100 while the search picked
+       000 at typ, where the ramp is slowest and the offset largest.
+     - The offset deck reads at the lowest code that the search picks at
+       any corner (010, at fast_hot), the slowest ramp in use, set in one
+       parameter of ``benches/offset.sp``.
+     - offset_untrimmed (30 samples at typ, CI).
+   * - T3
+     - medium
+     - The latest output edge comes after PH2 falls, and no circuit
+       guarantees an edge in every cycle.
+     - Not built in this release. The exact ramp of T1 has no drain dump
+       to lift X at its start, so the latest crossing at slow_cold comes
+       closer to the fall of PH2 (failure notes, section 7). The forced
+       edge, the over-range row and the margin at the searched code are
+       still to come.
+     - Listed (latest-edge, forced-edge).
+   * - T4
+     - medium
+     - Cold start: the bias line takes about 100 cycles before the gain
+       holds, and no bench shows it.
+     - Not built in this release. The old XMC5 of biasgen, an off device on
+       IBIAS, was removed, since the line already carries several pF of
+       mirror gates.
+     - Listed (startup-converter).
+   * - T5
+     - medium
+     - Power sat 11% under its limit, with the pulse generator at 37%.
+     - Not built in this release. The source legs were cut to six diode
+       units and the VC legs to 5 uA, which keeps power_r1 and power_r2
+       under 2.5 mW with the steering cell's larger current.
+     - power_r1, power_r2 (CI); listed (power-aim).
+   * - T6
+     - high
+     - CI needs about 196 minutes on a 2-core machine of the slower kind.
+     - Not built in this release. The Newton iterations of CI are in the
+       README's timing table.
+     - Listed (ci-time).
+   * - T7
+     - low
+     - The failure notes named a PH1B pull-up on S that no netlist holds,
+       and the trim fault's comment called a met step missed.
+     - The failure note says that the edge sharpener replaced that device,
+       and the fault's comment says which row it is judged on.
+     - Reading of ``doc/failures.rst`` and ``signoff/lazyslope.toml``.
+   * - T8
+     - medium
+     - The typ range-1 record seemed to drift, with the mean of dt at
+       -5.9 ps over the first 8 samples and -1.2 ps over the last 8, two
+       cycles after the range ratio staircase.
+     - The record now starts two cycles after the gain staircase, and the
+       other range's staircase follows the record, with the sine stopped at
+       a zero. On the schematic at typ THD went from -62.34 to -62.60 dB
+       and bins 1 to 3 from -63.65 to -64.84 dBc (runs drift_before and
+       drift_after). Most of the 8-sample means is the 193.75 MHz tone
+       itself. With the tone fitted out each half drifts about 0.25 ps over
+       the first 8 samples, which follows the change from staircase to
+       sine, not the range switch.
+     - thd_r1, thd_r2 and the printed low_bins_dbc (CI).
+   * - T9
+     - medium
+     - Range-2 THD near -55 dB on an ideal steered source points to the
+       sampling network.
+     - Not in this release.
+     - Listed (t9-sampling-floor).

@@ -525,6 +525,45 @@ schematic, unless a row says otherwise.
        falls to 1.31 to 1. The base was cut to 11 units with 1-unit steps,
        a reach of 1.42 to 1 between codes 001 and 110.
 
+   * - On the extracted core the operating point of the core bench failed at
+       slow_cold (timestep too small after gmin and source stepping).
+     - Not found. The schematic converged, and so did the extraction
+       without its wiring capacitance only after the shunt was lowered.
+     - The shunt on every node went from 1 Tohm to 1 Gohm. The core's gains
+       at typ read the same with either (295.9 and 559.7 ps/V).
+   * - core_function read 4 of 18 at slow_cold on the first drawing of the
+       steering cell: S fell up to 67 ps after PH2 in range 2.
+     - The exact current leaves X at its true step. The previous path's
+       drain dump gave X about 75 mV more at the start (0.236 against
+       0.161 V at 0.5 ns in the lowest range-2 cycle), which was worth about
+       280 ps at slow_cold.
+     - Kept: the sense chain's second and third stages at twice their width
+       (+47 ps) and a 4 um X reset, and the core bench reads at code 110,
+       the code that the search picks at slow_cold (+35 ps left there in
+       range 2). Tried and not kept: a weaker sensing PMOS (+32 ps, but a DC
+       trip point of 0.30 V at fast_hot, too close to the largest step), a
+       turn-on dummy three times as wide as a pedestal (its junctions on X
+       cost as much as it gave, and the gains fell 6%), and the end of PH2
+       on a delayed clock. With 136 ps of delay the clean-clone CI run of
+       30ce8de counted no conversion at slow_cold, because the outputs fell
+       at the very end of the shorter period that PH1 was left, and
+       trim_step rose to 5.13 ps there.
+   * - A 4.5 um trim unit broke rule M5.b in the MIM array.
+     - The larger plate left Metal5 notches against the C2 sheet.
+     - Two 3.07 um trim units, one in the place of the dummy that sat
+       inside the C2 block.
+   * - convert_r2 stopped at slow_cold in its first search trial, with no
+       output edge at code 100 (run conv1 and the CI run of 30ce8de).
+     - At code 100 the range-2 ramp at slow_cold does not reach the
+       sensing threshold within PH2 at the lowest level of the trial.
+     - A trial without an edge counts as too slow, so the search goes on to
+       more current (``lazyslope/search.py``).
+   * - power_r2 read 2.496 mW at typ against 2.5 (run conv2).
+     - The steering cell's larger current, its VC legs and the wider sense
+       stages.
+     - Source leg diodes of six units instead of eight and VC legs of 5 uA:
+       2.419 and 2.430 mW (run conv3).
+
 8. Rows still open
 ==================
 

@@ -24,29 +24,14 @@ XO1N2  o1    f2    VSS   VSS   sg13_lv_nmos  w=1u   l=0.13u  ng=1   $ hold only
 XO1P1  o1    f2    s1    VDD   sg13_lv_pmos  w=18u  l=0.13u  ng=4   $ late input next to output, PH1B fall
 XO1P2  s1    ck    VDD   VDD   sg13_lv_pmos  w=18u  l=0.13u  ng=4   $ same stack width
 
-* late clock for the end of PH2
-* PH2 ends on delayed copies of ck and ckb, which gives the ramp about
-* 135 ps more at slow_cold. PH1 waits for PH2 through its feedback, and its
-* fall, the sampling edge, still follows ckb directly. The outputs then
-* fall about 50 ps before the period ends at slow_cold, so the delay must
-* not grow.
-XL1P   ckd1  ck    VDD   VDD   sg13_lv_pmos  w=1u   l=0.13u         $ small stages, not matched
-XL1N   ckd1  ck    VSS   VSS   sg13_lv_nmos  w=0.5u l=0.13u
-XL2P   ckd   ckd1  VDD   VDD   sg13_lv_pmos  w=2u   l=0.13u
-XL2N   ckd   ckd1  VSS   VSS   sg13_lv_nmos  w=1u   l=0.13u
-XL3P   ckbd1 ckb   VDD   VDD   sg13_lv_pmos  w=1u   l=0.13u
-XL3N   ckbd1 ckb   VSS   VSS   sg13_lv_nmos  w=0.5u l=0.13u
-XL4P   ckbd  ckbd1 VDD   VDD   sg13_lv_pmos  w=2u   l=0.13u
-XL4N   ckbd  ckbd1 VSS   VSS   sg13_lv_nmos  w=1u   l=0.13u
-
 * phase 2 nand
-XN2P1  n2    ckd   VDD   VDD   sg13_lv_pmos  w=10u  l=0.13u  ng=2   $ PH2 fall edge, n2 floats low until ckd falls
+XN2P1  n2    ck    VDD   VDD   sg13_lv_pmos  w=10u  l=0.13u  ng=2   $ PH2 fall edge
 XN2P2  n2    f1b   VDD   VDD   sg13_lv_pmos  w=2u   l=0.13u  ng=1   $ hold only
 XN2N1  n2    f1b   m2    VSS   sg13_lv_nmos  w=12u  l=0.13u  ng=4   $ late input next to output, PH2 rise
 XN2N2  m2    ck    VSS   VSS   sg13_lv_nmos  w=12u  l=0.13u  ng=4   $ same stack width
 
 * phase 2 nor
-XO2N1  o2    ckbd  VSS   VSS   sg13_lv_nmos  w=5u   l=0.13u  ng=1   $ PH2B rise aligned with PH2 fall
+XO2N1  o2    ckb   VSS   VSS   sg13_lv_nmos  w=5u   l=0.13u  ng=1   $ PH2B rise aligned with PH2 fall
 XO2N2  o2    f1    VSS   VSS   sg13_lv_nmos  w=1u   l=0.13u  ng=1   $ hold only
 XO2P1  o2    f1    s2    VDD   sg13_lv_pmos  w=22u  l=0.13u  ng=4   $ PH2B fall aligned with PH2 rise
 XO2P2  s2    ckb   VDD   VDD   sg13_lv_pmos  w=22u  l=0.13u  ng=4   $ same stack width

@@ -8,6 +8,10 @@ class MeasureError(Exception):
     """A waveform or figure that cannot be measured."""
 
 
+class MissingEdge(MeasureError):
+    """A cycle in which an output never rose."""
+
+
 # ----------------------------------------------------------------------
 # waveform files
 # ----------------------------------------------------------------------
@@ -101,7 +105,7 @@ def time_differences(time, outp, outn, level, starts, period):
     for start, (rp, _), (rn, _) in zip(starts, cycle_edges(time, outp, level, starts, period),
                                        cycle_edges(time, outn, level, starts, period)):
         if len(rp) == 0 or len(rn) == 0:
-            raise MeasureError(f"no output edge in the cycle at {start * 1e9:.3f} ns")
+            raise MissingEdge(f"no output edge in the cycle at {start * 1e9:.3f} ns")
         result.append(rn[0] - rp[0])
     return np.array(result)
 

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # search.py   coarse gain and delay trim searches
 # ----------------------------------------------------------------------
+import math
 import sys
 
 import numpy as np
@@ -113,12 +114,20 @@ def run_gain_search(session, slots, target, bounded=True):
     """Coarse gain search, one staircase slot a trial. Unused slots repeat the chosen code."""
     used = []
 
+    # A code whose ramp cannot reach the sensing threshold before PH2 ends
+    # at the lowest level has no edge there. Its gain counts as infinite, so
+    # the search goes on to more current.
     def trial(code):
         levels = slots[len(used)]
         session.set_code("vgain", code, GAIN_BITS)
-        gain = session.staircase_gain(levels, bounded)
+        try:
+            gain = session.staircase_gain(levels, bounded)
+        except measure.MissingEdge as error:
+            gain = math.inf
+            print(f"gain code {code}: {error}", file=sys.stderr)
+        else:
+            print(f"gain code {code}: {gain * 1e12:.2f} ps/V", file=sys.stderr)
         used.append(code)
-        print(f"gain code {code}: {gain * 1e12:.2f} ps/V", file=sys.stderr)
         return gain
 
     code, gains = gain_code(trial, target)

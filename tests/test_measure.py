@@ -222,6 +222,40 @@ def test_gain_search_picks_nearest_code(gain_at_zero):
     assert code == min(gains, key=lambda key: abs(gains[key] - 320e-12))
 
 
+class EdgelessSession:
+    """Gains by code, with no output edge at the codes in missing."""
+
+    def __init__(self, gains, missing):
+        self.gains, self.missing, self.code = gains, missing, 0
+
+    def set_code(self, prefix, code, width):
+        self.code = code
+
+    def staircase_gain(self, levels, bounded=True):
+        if self.code in self.missing:
+            raise measure.MissingEdge(f"no output edge at code {self.code}")
+        return self.gains[self.code]
+
+
+# The ramp slows as the code falls, so the codes without an edge are the lowest.
+@pytest.mark.parametrize("missing", [{0, 1}, {0, 1, 2, 3, 4}, {0, 1, 2, 3, 4, 5}])
+def test_gain_search_takes_a_missing_edge_as_too_slow(missing):
+    gains = {code: 420e-12 * (1 - 0.07 * code) for code in range(8)}
+    slots = [[(index, 0.0)] for index in range(4)]
+    code, _ = search.run_gain_search(EdgelessSession(gains, missing), slots, 320e-12)
+    found = {key: value for key, value in gains.items() if key not in missing}
+    assert code == min(found, key=lambda key: abs(found[key] - 320e-12))
+
+
+def test_a_garbled_trial_still_stops_the_search():
+    class Garbled(EdgelessSession):
+        def staircase_gain(self, levels, bounded=True):
+            raise measure.MeasureError("garbled waves")
+
+    with pytest.raises(measure.MeasureError):
+        search.run_gain_search(Garbled({}, set()), [[(0, 0.0)]] * 4, 320e-12)
+
+
 @pytest.mark.parametrize("offset", [-50e-12, -7e-12, 0.4e-12, 12e-12, 44e-12])
 def test_trim_search_picks_smallest_residual(offset):
     residuals = {code: offset - 3.7e-12 * (code - 16) for code in range(32)}

@@ -26,14 +26,21 @@ cores, two delay trims and two output buffers. The half-channel core
 inverter with its two sharpening stages) is drawn, and every bench of the
 converter simulates its extraction.
 
+The ramp source of each half is a current-steering cell. Its units run
+under a static cascode, and a matched pair of switches sends the whole
+current to X during the ramp and to VSS otherwise, so the units' drain
+holds one voltage and the current that reaches X does not depend on X. The
+gain is then the series capacitance over that current at every code and
+corner.
+
 ```
                  CLK ─► pulsegen ─► PH1 PH1B PH2 PH2B ──────────┐ (both halves)
-               IBIAS ─► biasgen  ─► VBP  VBN  VTP  VTN          │
-                                     │    │    │    │           │
+               IBIAS ─► biasgen  ─► VBP VCP VBN VCN VTP VTN     │
+                                     │   │   │   │   │   │      │
  INP ─► vtc_core: S1 ─ C1 ─ S2 ─ c2bank ─ X ─ sense ─► trim ─► outbuf ─► OUTP
                                           │            (TRIM4..0)
-                              csource (VBP, GAIN2..0)
- INN ─► vtc_core (VBN) ─────────────────────────────► trim ─► outbuf ─► OUTN
+                              csource (VBP, VCP, GAIN2..0)
+ INN ─► vtc_core (VBN, VCN) ────────────────────────► trim ─► outbuf ─► OUTN
                                                       (held at 10000)
 ```
 
@@ -141,8 +148,8 @@ block that uses it.
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | INP, INN | input | 0.35 to 0.85 V (RANGE = 0) or 0.475 to 0.725 V (RANGE = 1), common mode 0.60 V |
 | CLK | input | 400 MS/s sampling clock, 50% duty |
-| IBIAS | input | 20 uA into the pin |
-| RANGE | static | 0 for 1.0 Vpp (C2 = 50 fF), 1 for 0.5 Vpp (C2 = 50 fF fixed and 65.5 fF switched) |
+| IBIAS | input | 20 uA into the pin, which sits at 0.68 V at typ and 0.83 V at slow_cold |
+| RANGE | static | 0 for 1.0 Vpp (C2 = 50 fF), 1 for 0.5 Vpp (C2 = 50 fF fixed and 79.2 fF switched) |
 | GAIN2..GAIN0 | static | coarse gain code; a larger code adds source current and lowers the gain |
 | TRIM4..TRIM0 | static | delay trim of OUTP, offset binary: 10000 untrimmed, lower codes move OUTP earlier |
 | OUTP, OUTN | output | rising edges at the conversion, falling in the track phase |
