@@ -1,4 +1,4 @@
-* lazyslope offset bench: zero input, untrimmed, both ranges, slowest gain code
+* lazyslope offset bench: zero input, untrimmed, both ranges, gain codes in use
 * ----------------------------------------------------------------------
 * offset.sp   time offset at zero input in both ranges
 * ----------------------------------------------------------------------
@@ -21,15 +21,16 @@ VINN   inns   0  0.6
 * legs (about 4 ns) have settled from the operating point.
 VRANGE range  0  pwl(0 0 {switch} 0 {switch+50p} {vdd})
 
-* gain code, trim code 10000
-* The offset is read at the lowest gain code in use at any corner, the
-* least current and the slowest ramp. On the extracted core the searches
-* of convert_r1 and convert_r2 pick 010 at fast_hot, 011 or 100 at typ
-* and 110 at slow_cold.
-.param gain_code=2
-VGAIN2 gain2  0  {vdd*floor(gain_code/4)}
-VGAIN1 gain1  0  {vdd*(floor(gain_code/2)-2*floor(gain_code/4))}
-VGAIN0 gain0  0  {vdd*(gain_code-2*floor(gain_code/2))}
+* gain codes, trim code 10000
+* Each range is read at the gain code that the search of its convert bench
+* picks at typ on the extracted core (011 in range 1, 100 in range 2), and
+* the code changes with RANGE.
+.param code_r1=3
+.param code_r2=4
+.func bit(code, weight) 'floor(code/weight)-2*floor(code/(2*weight))'
+VGAIN2 gain2  0  pwl(0 {vdd*bit(code_r1,4)} {switch} {vdd*bit(code_r1,4)} {switch+50p} {vdd*bit(code_r2,4)})
+VGAIN1 gain1  0  pwl(0 {vdd*bit(code_r1,2)} {switch} {vdd*bit(code_r1,2)} {switch+50p} {vdd*bit(code_r2,2)})
+VGAIN0 gain0  0  pwl(0 {vdd*bit(code_r1,1)} {switch} {vdd*bit(code_r1,1)} {switch+50p} {vdd*bit(code_r2,1)})
 VTRIM4 trim4  0  {vdd}
 VTRIM3 trim3  0  0
 VTRIM2 trim2  0  0

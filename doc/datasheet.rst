@@ -241,8 +241,8 @@ The figures are measured as follows.
      - Least-squares slope of a nine-level staircase across 90% of full
        scale, at the code that the coarse search chose
    * - Untrimmed offset
-     - Zero input, trim 10000, gain code 010 (the lowest code that the
-       search picks at any corner, so the slowest ramp in use), the value of
+     - Zero input, trim 10000, at the gain code that the search picks at
+       typ in each range (011 in range 1, 100 in range 2), the value of
        larger magnitude of the two ranges, 30 mismatch samples at typ, 3
        sigma about the mean
    * - Trimmed offset
@@ -263,8 +263,8 @@ The figures are measured as follows.
 
 .. include:: tables/rows.rst
 
-Gains are taken after the coarse search and offsets at gain code 010
-(untrimmed) or after the trim search. The 500 MS/s rows are stretch rows at
+Gains are taken after the coarse search, and offsets at the codes in use
+at typ (untrimmed) or after the trim search. The 500 MS/s rows are stretch rows at
 typ, with a 242.19 MHz input. A row marked pending has no figure yet or is
 missed, and stands in the pending list (``signoff/pending``) with its
 figure. The source column is read from each run folder's netlist, in which

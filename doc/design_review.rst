@@ -489,9 +489,11 @@ later releases and stand in the pending list.
      - high
      - offset_untrimmed was read at gain code 100 while the search picked
        000 at typ, where the ramp is slowest and the offset largest.
-     - The offset deck reads at the lowest code that the search picks at
-       any corner (010, at fast_hot), the slowest ramp in use, set in one
-       parameter of ``benches/offset.sp``.
+     - The offset deck reads each range at the code that the search picks
+       at typ on the extracted core (011 in range 1, 100 in range 2), and
+       the code changes with RANGE (``benches/offset.sp``). Read at 010, the
+       lowest code in use at any corner, the same samples gave -39.0 to
+       41.4 ps in the clean-clone CI run of 503a286, which missed.
      - offset_untrimmed (30 samples at typ, CI).
    * - T3
      - medium
