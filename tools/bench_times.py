@@ -39,14 +39,18 @@ def spans(folder):
     return found
 
 
-def print_spans(folder):
-    found = spans(folder)
-    if not found:
-        print(f"no run folders under {folder}/spec", file=sys.stderr)
-        return 1
+def print_spans(folders):
+    found = {}
+    for folder in folders:
+        runs = spans(folder)
+        if not runs:
+            print(f"no run folders under {folder}/spec", file=sys.stderr)
+            return 1
+        for bench, corners in runs.items():
+            found[bench if len(folders) == 1 else f"{Path(folder).name} {bench}"] = corners
     print("| Bench | Runs | Mean seconds a run, by corner | Seconds in all | Newton iterations in all |")
     print("|---|---|---|---|---|")
-    total = 0
+    total, newton, uncounted = 0, 0, 0
     for bench, corners in sorted(found.items()):
         runs = [run for values in corners.values() for run in values]
         seconds = sum(spent for spent, _ in runs)
@@ -55,8 +59,11 @@ def print_spans(folder):
         means = ", ".join(f"{corner} {sum(spent for spent, _ in values) / len(values):.0f}"
                           for corner, values in sorted(corners.items()))
         count = f"{sum(counted)}" if len(counted) == len(runs) else ""
+        newton += sum(counted)
+        uncounted += len(runs) - len(counted)
         print(f"| {bench} | {len(runs)} | {means} | {seconds:.0f} | {count} |")
-    print(f"| all | | | {total:.0f} | |")
+    missing = f" and {uncounted} runs that logged no count" if uncounted else ""
+    print(f"| all | | | {total:.0f} | {newton}{missing} |")
     return 0
 
 
@@ -64,7 +71,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("benches", nargs="*")
     parser.add_argument("-j", "--jobs", type=int, default=4)
-    parser.add_argument("--run", help="a finished signoff run's folder to read instead")
+    parser.add_argument("--run", nargs="+", help="finished signoff runs' folders to read instead")
     arguments = parser.parse_args()
     if arguments.run:
         return print_spans(arguments.run)

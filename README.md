@@ -180,6 +180,7 @@ The design-review runs are make targets outside CI, recorded in
 | `make crossings` | trim, start-up and convert benches at the crossing corners |
 | `make model` | the model bench with its transistor records at typ (`runs/model.toml`) |
 | `make gains` | the gain at every coarse code in both ranges at the three corners |
+| `make compare` | the gain of the real charging path against an ideal source of the same code's current, at the three corners |
 | `make thd500` | the 500 MS/s records at slow_cold and fast_hot |
 | `make schematic` | the main benches on the schematic core at the three corners |
 | `make power` | the supply current of each block and the phase timing at typ |
