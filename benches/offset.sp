@@ -23,8 +23,9 @@ VRANGE range  0  pwl(0 0 {switch} 0 {switch+50p} {vdd})
 
 * gain codes, trim code 10000
 * Each range is read at the gain code that the search of its convert bench
-* picks at typ on the extracted core (011 in range 1, 100 in range 2), and
-* the code changes with RANGE.
+* picks at typ on the extracted core, and the code changes with RANGE.
+* Range 1 sits between 011 and 100 at typ, and the search has picked each,
+* so it is read at 011, the slower ramp. Range 2 picks 100.
 .param code_r1=3
 .param code_r2=4
 .func bit(code, weight) 'floor(code/weight)-2*floor(code/(2*weight))'

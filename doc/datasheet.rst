@@ -242,7 +242,8 @@ The figures are measured as follows.
        scale, at the code that the coarse search chose
    * - Untrimmed offset
      - Zero input, trim 10000, at the gain code that the search picks at
-       typ in each range (011 in range 1, 100 in range 2), the value of
+       typ in each range (011 in range 1, the slower of the two codes that
+       its search has picked at typ, and 100 in range 2), the value of
        larger magnitude of the two ranges, 30 mismatch samples at typ, 3
        sigma about the mean
    * - Trimmed offset
@@ -284,7 +285,8 @@ in the results table of the README.
 5.3 Crossings
 -------------
 
-.. include:: tables/crossings.rst
+``make crossings`` was not run on the steering cell of this release, so no
+crossing figures are given (listed).
 
 6. Gain and range
 =================
@@ -344,13 +346,10 @@ path reaches 1.42 to 1 between codes 001 and 110, so every corner keeps a
 code to spare on each side. The gain times the current is constant from
 code to code, since nothing in the path splits the current by X.
 
-The gain at each code and corner is given below, and drawn from the same
-run.
+The gain at each code and corner is measured by ``make gains``, which was
+not run on the steering cell of this release.
 
 .. include:: tables/gain_codes.rst
-
-.. image:: gain_codes.png
-   :alt: gain against coarse code at the three corners, both ranges
 
 7. Delay trim
 =============
@@ -383,6 +382,9 @@ starts with the charge sharing. The source's current goes back to VSS as
 soon as the sensing chain trips, one stage ahead of the end of the ramp,
 so the cascode never loses its drain.
 
+The timing table below was made by ``make power`` on the previous release's
+charging path, and was not repeated for the steering cell.
+
 .. include:: tables/timing.rst
 
 The planned column holds the times of the timing plan at typ and its
@@ -402,7 +404,10 @@ is listed as missed in the pending list.
 9. Power
 ========
 
-The rows power_r1 and power_r2 (section 5.1) hold the total.
+The rows power_r1 and power_r2 (section 5.1) hold the total. The split
+below was made by ``make power`` on the previous release's charging path,
+and was not repeated for the steering cell, whose cores carry more source
+current and two 5 uA cascode-bias legs.
 
 .. include:: tables/power.rst
 
@@ -427,29 +432,18 @@ that holds noise is an estimate.
 
 The model bench (``model``, run by ``make model`` from
 ``runs/model.toml``) runs the block runs, the model and the transistor
-records at gain code 000 in each range, and prints the figures below. The
+records at gain code 011 in each range, and prints the figures below. It
+was not run on the steering cell of this release, so its figures are
+pending. The
 rows model_thd_r1 and model_thd_r2 hold the model's THD to within 3 dB of
 the transistors at typ, and model_sndr is a stretch row. The bench takes
 about 33 CPU minutes, so it runs outside CI for now and its rows stand in
 the pending list. CI runs the short entry ``model_blocks``, the block runs
-and the model of range 1 without the records, whose gain at code 000 the
+and the model of range 1 without the records, whose gain at code 011 the
 row model_gain_r1 holds to the specification's window. The model's planted
 fault (the C2 bank with X and Y swapped) is judged on that row.
 
 .. include:: tables/model.rst
-
-The spectrum of the transistor record of convert_r1 at typ is drawn below,
-with the model's record of the model bench beside it.
-
-.. image:: spectrum_r1.png
-   :alt: dt spectrum of the range-1 record at typ
-
-The model bench's own transistor records and the model's dt are drawn
-below against the input, each less the straight line of the transistors,
-with the model's INL over a 1024-level staircase in each range.
-
-.. image:: transfer.png
-   :alt: dt less its straight line and the model's INL against the input
 
 11. Layout
 ==========
@@ -457,8 +451,9 @@ with the model's INL over a 1024-level staircase in each range.
 The half-channel core is drawn by a KLayout script (``layout/vtc_core.py``)
 from the kit's PCells. The MIM capacitors form one array above the device
 rows, and the source units and their coarse branches share one diffusion
-in one row. Its
-bounding box is 42.47 by 46.37 um (1969 um2, as ``make layout`` prints it),
+in one row, beside the static cascode, the matched steering pair and its
+drive. Its
+bounding box is 42.50 by 48.37 um (2056 um2, as ``make layout`` prints it),
 against a budget of 40 by 40 um (listed). The drawn core is extracted with
 capacitance only and goes back into every bench of the converter.
 
@@ -471,8 +466,9 @@ capacitance only and goes back into every bench of the converter.
 ==============
 
 Every row missed on the extracted core and every part not built stands in
-the pending list with its figure, and CI prints it. The main one is the
-gain at fast_hot and at the 1.08 V crossings with bcs passives, where the
-coarse path has no code left. The failures met on the way and the three
-attempts at the gain are recorded in the failure notes, and the findings of
-both reviews in the design review table.
+the pending list with its figure, and CI prints it. In this release these
+are trim_step at slow_cold, the range ratio, the model bench's rows, and
+the runs that were not repeated for the steering cell (crossings, gain at
+every code, power split and model). The failures met on the way are
+recorded in the failure notes, and the findings of the three reviews in the
+design review table.

@@ -490,8 +490,10 @@ later releases and stand in the pending list.
      - offset_untrimmed was read at gain code 100 while the search picked
        000 at typ, where the ramp is slowest and the offset largest.
      - The offset deck reads each range at the code that the search picks
-       at typ on the extracted core (011 in range 1, 100 in range 2), and
-       the code changes with RANGE (``benches/offset.sp``). Read at 010, the
+       at typ on the extracted core, and the code changes with RANGE
+       (``benches/offset.sp``). Range 1 sits between 011 and 100 at typ
+       (the search picked 011 in run conv3 and 100 in the CI run of
+       214a3b9), so it is read at 011, the slower ramp, and range 2 at 100. Read at 010, the
        lowest code in use at any corner, the same samples gave -39.0 to
        41.4 ps in the clean-clone CI run of 503a286, which missed.
      - offset_untrimmed (30 samples at typ, CI).

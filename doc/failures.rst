@@ -574,13 +574,18 @@ schematic, unless a row says otherwise.
    * - Failure
      - Cause
      - Fix
-   * - gain_r1 and gain_r2 at fast_hot on the extracted core: 301.4 and
-       593.9 ps/V at code 000, the least current.
-     - The charge of the source's drain wiring behind the ramp switch
-       (sections 1 and 5).
-     - Open after three attempts: spaced branch lanes and a wider enable
-       path (section 5), a common-gate ramp PMOS and a lower leg current
-       (section 1). Listed in ``signoff/pending``.
-   * - The range ratio at one code spans 1.94 to 2.08 on the extracted core.
-     - The source wiring lowers the gain differently at each corner.
-     - Open (listed). The C2 trim is set against the present wiring.
+   * - trim_step at slow_cold read 5.13 ps against 5 in the clean-clone CI
+       run of 214a3b9, where the previous release read 4.82 ps.
+     - Not isolated. The release changed the sense chain's last two
+       stages, the X reset and the dump drive on SB.
+     - Open (listed).
+   * - The range ratio at one code spans 1.985 to 2.030 on the extracted
+       core (clean-clone CI run of 214a3b9).
+     - Not found. The spread over the corners is larger than a C2 trim can
+       centre within 1%.
+     - Open (listed).
+   * - convert_r2 at typ passed the stop of its last search trial in the
+       same run, and the rest of its transient ran at free steps.
+     - ngspice did not trigger ``stop when time = 3.95e-08``.
+     - Open (listed as missed-stop). The driver does not yet check that a
+       stop was reached.

@@ -46,8 +46,10 @@ def print_spans(folders):
         if not runs:
             print(f"no run folders under {folder}/spec", file=sys.stderr)
             return 1
+        # a fault's run sits in faults/NAME/run of its configuration's folder
+        name = f"fault {Path(folder).parent.name}" if Path(folder).name == "run" else Path(folder).name
         for bench, corners in runs.items():
-            found[bench if len(folders) == 1 else f"{Path(folder).name} {bench}"] = corners
+            found[bench if len(folders) == 1 else f"{name} {bench}"] = corners
     print("| Bench | Runs | Mean seconds a run, by corner | Seconds in all | Newton iterations in all |")
     print("|---|---|---|---|---|")
     total, newton, uncounted = 0, 0, 0

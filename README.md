@@ -47,59 +47,51 @@ corner.
 ## 2. Results
 
 The table below gives every row of the specification at each corner on the
-extracted core, from the clean-clone CI run of commit a91bac2
-(`signoff run signoff/lazyslope.toml`, 2026-12-21, 8 cores). It was printed by
+extracted core, from the clean-clone CI run of commit 214a3b9
+(`signoff run signoff/lazyslope.toml`, 2026-12-22, 8 cores). It was printed by
 `tools/results_table.py` from that run's `spec/values.csv` and
-`report.json`. Gains are taken after the coarse search, and offsets at gain
-code 100 (untrimmed) or after the trim search.
+`report.json`. Gains are taken after the coarse search, and untrimmed
+offsets at the code that the search picks at typ in each range (011 in
+range 1, whose typ gain lies between 011 and 100, and 100 in range 2). The search picked 100, 101 and 010 in range 1
+and 100, 110 and 010 in range 2 at typ, slow_cold and fast_hot.
 
 | Row | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | function_typ | at least 64 cycles | 64 |  |  | met |
 | function | at least 64 cycles | 64 | 64 | 64 | met |
-| thd_r1 | at most -45 dB | -62.207 | -58.862 | -52.575 | met |
-| thd_r2 | at most -45 dB | -55.384 | -65.338 | -59.235 | met |
-| gain_r1 | at least 304, at most 336 ps/V | 321.129 | 312.657 | 301.479 | pending |
-| gain_r2 | at least 608, at most 672 ps/V | 669.227 | 652.185 | 593.873 | pending |
-| offset_untrimmed | at least -40, at most 40 ps | -30.1 to 38.3 (mean and 3 sigma, 30 samples) |  |  | met |
-| offset_trimmed | at least -4, at most 4 ps | -1.562 to 1.268 (5 samples) | -2.065 to 1.373 (5 samples) | -1.595 to 1.246 (5 samples) | met |
-| trim_low | at most -45 ps | -55.586 | -68.397 | -51.858 | met |
-| trim_high | at least 45 ps | 60.576 | 75.014 | 56.099 | met |
-| trim_step | at most 5 ps | 3.872 | 4.822 | 3.589 | met |
+| thd_r1 | at most -45 dB | -60.446 | -56.211 | -63.375 | met |
+| thd_r2 | at most -45 dB | -47.931 | -58.062 | -70.886 | met |
+| gain_r1 | at least 304, at most 336 ps/V | 307.155 | 328.033 | 306.683 | met |
+| gain_r2 | at least 608, at most 672 ps/V | 626.975 | 616.546 | 621.142 | met |
+| offset_untrimmed | at least -40, at most 40 ps | -35.5 to 38.2 (mean and 3 sigma, 30 samples) |  |  | met |
+| offset_trimmed | at least -4, at most 4 ps | -1.42 to 1.388 (5 samples) | -2.257 to 1.676 (5 samples) | -1.735 to 1.302 (5 samples) | met |
+| trim_low | at most -45 ps | -56.099 | -69.335 | -51.998 | met |
+| trim_high | at least 45 ps | 60.891 | 74.79 | 56.116 | met |
+| trim_step | at most 5 ps | 3.895 | 5.127 | 3.598 | missed |
 | bootstrap_settle | at most 10 cycles | 3 | 4 | 3 | met |
-| power_r1 | at most 2.5 mW | 2.2349 |  |  | met |
-| power_r2 | at most 2.5 mW | 2.254 |  |  | met |
+| power_r1 | at most 2.5 mW | 2.3919 |  |  | met |
+| power_r2 | at most 2.5 mW | 2.4048 |  |  | met |
 | model_thd_r1 | at least -3, at most 3 dB | pending |  |  | pending |
 | model_thd_r2 | at least -3, at most 3 dB | pending |  |  | pending |
 | model_sndr | at least 40 dB | pending |  |  | stretch, pending |
-| thd_500_r1 | at most -45 dB | -60.612 |  |  | stretch, met |
-| thd_500_r2 | at most -45 dB | -55.881 |  |  | stretch, met |
+| thd_500_r1 | at most -45 dB | -39.404 |  |  | stretch, not met |
+| thd_500_r2 | at most -45 dB | pending |  |  | stretch, pending |
 
 The THD record is 64 coherent samples of 193.75 MHz at full scale. Rows
 marked pending are missed and stand in `signoff/pending` with their figures.
-The 500 MS/s rows are stretch rows, run at typ only. thd_500_r1 read
--61.7 dB in the run of commit ebced50, -51.8 dB in the runs of 37f9fbf and
-d787143 and -60.6 dB here, with the same gain code. Its record took 135,000
-Newton iterations in those two runs and 211,000 here, as many as range 2's,
-so the -51.8 dB runs look under-resolved, but the cause has not been
-isolated. The model rows are judged by `make model` outside CI (section 6).
+trim_step at slow_cold (5.13 ps) is missed in this release. convert_r2 at
+typ passed the stop of its last search trial and ran the rest of its
+transient at free steps, so its THD (-47.9 dB) and range ratio in that run
+are not valid measurements (listed as missed-stop). The same bench at typ
+read -67.5 dB on the same charging path in run conv3, before PH2 went back
+on the clock edge. The 500 MS/s rows are stretch rows, run at typ only. The
+model rows are judged by `make model` outside CI (section 6).
 
-The schematic figures below come from runs made before the core was drawn,
-with the C2 section then in use (3 units and an 8 fF trim) and the enable
-path before it was resized for the extracted wiring. Each names its run
-folder under `build/`.
+The schematic runs of earlier releases simulated the previous charging path
+and were not repeated for the steering cell, so no schematic table is
+given.
 
-| Figure | typ | slow_cold | fast_hot | Run |
-|---|---|---|---|---|
-| gain_r1 (code) | 327.6 ps/V (010) | 319.4 ps/V (110) | 308.5 ps/V (001) | source/conv_r1_CORNER |
-| gain_r2 (code) | 662.6 ps/V (010) | 647.7 ps/V (110) | 612.6 ps/V (001) | source/conv_r2_CORNER |
-| range ratio at one code | 2.021 | 2.028 | 1.983 | source/conv_r1_CORNER |
-| thd_r1 / thd_r2 | -54.0 / -58.9 dB | -66.4 / -63.8 dB | -56.5 / -64.7 dB | source/conv_rN_CORNER |
-| power_r1 | 2.071 mW | | | source/conv_r1_typ |
-| trim low / high / largest step | -55.2 / 60.3 / 3.86 ps | -68.1 / 74.7 / 4.88 ps | -51.3 / 55.8 / 3.60 ps | trim/r4_all |
-| offset_untrimmed, mean and 3 sigma (30 samples) | -37.2 to 32.8 ps | | | source/offset_typ |
-
-The drawn core's bounding box is 42.47 by 46.37 um (1969 um2), against the
+The drawn core's bounding box is 42.50 by 48.37 um (2056 um2), against the
 40 by 40 um of the plan. A picture of it is in `doc/vtc_core_layout.png`. Its own
 configuration, `signoff/vtc_core.toml`, gave the results below in the same
 CI run.
@@ -108,34 +100,42 @@ CI run.
 |---|---|
 | DRC (the kit's KLayout deck) | zero errors |
 | LVS (Magic and Netgen) | match, against `ip/vtc_core.sp` and its children |
-| core_function (typ, slow_cold, fast_hot, extracted) | 18, 18 and 18 of 18 conversions (limit at least 18) |
+| core_function (typ, slow_cold, fast_hot, extracted, gain code 110) | 18, 18 and 18 of 18 conversions (limit at least 18) |
 | Planted layout fault (`tests/faults/mim_finger_open.patch`) | caught by LVS |
-| Area (signoff's figure) | 1854 um2 |
+| Area (signoff's figure) | 2027 um2 |
 | Verdict | SIGNOFF PASS |
 
 The stress check in the same run read 1.481 V at most over every MOS at
-fast_hot on the extracted core (418 devices), under the 1.6 V limit.
+fast_hot on the extracted core (454 devices), under the 1.6 V limit.
 
 ### 2.1 Crossings
 
 The crossing corners of `runs/crossings.toml` pair the supply with the
-other passive corner. Every bench below ran on the extracted core. The trim
-figures come from the runs trim2/cross and the convert and start-up figures
-from `make crossings` (run crossings), both on the design of this release.
-Every crossing converted all 64 cycles and met THD, start-up and the trim
-rows. The three 1.08 V crossings with bcs passives read gains under the
-window at code 000, the lowest current, so the coarse path has no reach
-there (listed with the gain rows). convert_r1 at typ_bcs_low printed a
-range ratio of 0.99 while convert_r2 read 2.04 at the same code, which is
-not explained yet (listed).
+other passive corner. `make crossings` was not run on the steering cell of
+this release (listed), so no crossing figures are given. On scratch runs
+of the schematic core bench with an earlier cut of the steering cell (one
+half, gain read from the fall of S), the
+gain at one code at the five crossings sat inside its span between
+slow_cold and fast_hot, 1.31 to 1, which the coarse path covers with a code
+to spare on each side.
 
-| Crossing | gain_r1 (code) | gain_r2 (code) | THD r1 / r2 | low / high / step | settle |
-|---|---|---|---|---|---|
-| slow_hot | 328.2 ps/V (010) | 611.6 ps/V (011) | -67.9 / -66.3 dB | -62.6 / 68.6 / 4.39 ps | 4 cycles |
-| fast_cold_low | 271.4 ps/V (000) | 560.2 ps/V (000) | -48.3 / -55.9 dB | -46.8 / 51.2 / 3.28 ps | 3 cycles |
-| fast_hot_low | 264.5 ps/V (000) | 541.2 ps/V (000) | -66.3 / -62.4 dB | -46.3 / 50.6 / 3.24 ps | 3 cycles |
-| typ_wcs_high | 324.6 ps/V (001) | 656.6 ps/V (001) | -52.9 / -60.1 dB | -63.9 / 69.3 / 4.42 ps | 3 cycles |
-| typ_bcs_low | 262.2 ps/V (000) | 575.7 ps/V (000) | -49.5 / -65.3 dB | -48.9 / 53.5 / 3.41 ps | 3 cycles |
+### 2.2 Charging path
+
+`make compare` sets the extracted core's real charging path against an
+ideal source of the same code's current, switched by the same enable, in a
+9-level range-1 staircase at code 011. The run below was made on the
+extracted core of commit 30ce8de, whose charging path is that of this
+release (its PH2 ended later and its bias legs were larger). A rerun on the
+final commit timed out beside the CI run.
+
+| Figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| Gain, real path | 326.65 ps/V | 371.04 ps/V | 285.42 ps/V |
+| Gain, ideal source of the same current | 327.36 ps/V | 361.59 ps/V | 287.06 ps/V |
+| Real over ideal (aim 0.95 to 1.05) | 0.998 | 1.026 | 0.994 |
+| Code current | 73.0 uA | 74.6 uA | 73.1 uA |
+| Common drain, peak-to-peak over a conversion (aim 20 mV at typ) | 11.5 mV | 17.7 mV | 13.7 mV |
+| VB, peak-to-peak over a conversion (aim 1 mV) | 0.62 mV | 0.74 mV | 0.61 mV |
 
 ## 3. Ports
 
@@ -190,51 +190,48 @@ The design-review runs are make targets outside CI, recorded in
 
 ## 5. Bench run time
 
-All of CI took 40.7 minutes on 8 cores and 249.6 CPU minutes (the `time`
-line that `.ci/run` prints, clean-clone run of commit a91bac2). The
-clean-clone runs of 37f9fbf, 24a5703 and d787143, without the model's short
-entry and its fault, took 193, 240 and 223 CPU minutes with the same 4.17
-million Newton iterations in their benches, so the machine's speed moves by
-about 25% from run to run. CI is over the 200 CPU minutes that keep a
-2-core machine within 120 minutes (listed). Every search trial takes two
-staircase levels, which cut the trim search's Newton iterations by 15%. The
-model bench with its transistor records (`make model`, 947,000 Newton
-iterations, 33 CPU minutes) is not in CI. The table below gives each
-bench's seconds per run from the file times of its run folders in that run
-(`tools/bench_times.py --run`), and the Newton iterations from the ngspice
-logs. Every run is one ngspice thread, so these seconds stand for its CPU
-seconds, less the contention of 8 runs at once. About 90% of each run goes
-to the transistor model's evaluations.
+The clean-clone CI run of commit 214a3b9 took 35.0 minutes on 8 cores and
+188 CPU minutes (the `time` line that `.ci/run` prints), with two other
+runs beside it for part of the time. `.ci/run` ends with the table below,
+printed by `tools/bench_times.py --run` from the run folders of the
+sign-off runs, the stress check and the planted faults. The seconds are
+each run folder's span, which on one ngspice thread stand for its CPU
+seconds less the contention of 8 runs at once, and the Newton iterations
+are those that ngspice logged, which do not follow the machine. The core
+bench's deck prints no count. All of CI came to about 4.6 million Newton
+iterations, against the 3.0 million of the plan's budget (listed). The
+model bench with its transistor records (`make model`, about 0.95 million
+iterations) is not in CI.
 
 | Bench | Runs | Mean seconds a run, by corner | Seconds in all | Newton iterations in all |
 |---|---|---|---|---|
-| convert500_r1 | 1 | typ 702 | 702 | 211215 |
-| convert500_r2 | 1 | typ 686 | 686 | 210384 |
-| convert_r1 | 3 | fast_hot 873, slow_cold 912, typ 866 | 2651 | 853463 |
-| convert_r2 | 3 | fast_hot 875, slow_cold 875, typ 880 | 2631 | 848439 |
-| model_blocks | 1 | typ 506 | 506 | 239663 |
-| offset | 30 | typ 46 | 1373 | 410482 |
-| startup | 3 | fast_hot 274, slow_cold 264, typ 273 | 811 | 218611 |
-| trim_range | 3 | fast_hot 276, slow_cold 244, typ 280 | 801 | 239616 |
-| trim_search | 15 | fast_hot 225, slow_cold 197, typ 210 | 3161 | 1021333 |
-| fault c2_y_side (model_blocks) | 1 | typ 415 | 415 | 238373 |
-| fault trim_msb_half (trim_range) | 3 | fast_hot 234, slow_cold 214, typ 228 | 676 | 238868 |
-| stress (beside the configurations) | 1 | fast_hot 204 | 204 | 47578 |
-| all | | | 14617 | |
+| fault c2_y_side model_blocks | 1 | typ 486 | 486 | 240152 |
+| fault trim_msb_half trim_range | 3 | fast_hot 322, slow_cold 289, typ 305 | 916 | 235139 |
+| lazyslope convert500_r1 | 1 | typ 475 | 475 | 210649 |
+| lazyslope convert500_r2 | 1 | typ 531 | 531 | 209621 |
+| lazyslope convert_r1 | 3 | fast_hot 783, slow_cold 789, typ 772 | 2344 | 857972 |
+| lazyslope convert_r2 | 3 | fast_hot 754, slow_cold 752, typ 421 | 1927 | 709209 |
+| lazyslope model_blocks | 1 | typ 332 | 332 | 243139 |
+| lazyslope offset | 30 | typ 38 | 1148 | 393609 |
+| lazyslope startup | 3 | fast_hot 159, slow_cold 153, typ 164 | 475 | 215179 |
+| lazyslope trim_range | 3 | fast_hot 185, slow_cold 180, typ 182 | 547 | 235550 |
+| lazyslope trim_search | 15 | fast_hot 164, slow_cold 151, typ 161 | 2381 | 1007244 |
+| stress stress | 1 | fast_hot 174 | 174 | 46419 |
+| vtc_core core | 3 | fast_hot 90, slow_cold 96, typ 99 | 285 |  |
+| all | | | 12019 | 4603882 and 3 runs that logged no count |
 
 ## 6. Open items
 
 Every row missed on the extracted core is listed with its figure in
-`signoff/pending`, which CI prints, and so is the CPU time of CI. The main
-one is the gain at fast_hot and at the 1.08 V crossings with bcs passives.
-The charge of the source's drain wiring behind the ramp switch lowers the
-gain by up to 30% and widens its spread over the corners beyond the reach
-of the coarse path. Three attempts are recorded in `doc/failures.rst`. A
-common-gate PMOS in the ramp path met both gain rows at every corner, but
-it took the source units out of saturation and the untrimmed offset to
-46.6 ps, so it was not kept. The model bench (`make model`) agrees with
-the transistors within 3 dB in both ranges (-1.6 and -0.2 dB at typ), but it
-runs outside CI, because with it CI would take about 300 CPU minutes.
+`signoff/pending`, which CI prints, and so is every part not built. The
+gain rows are met at the three corners with the steering cell, and the
+untrimmed offset at the codes in use. trim_step at slow_cold reads 5.13 ps
+against 5 and is listed, and so is the range ratio, which spreads about 3%
+over the corners. The crossings, the gain at every code and the model bench
+were not rerun on the steering cell. The model bench agreed with the
+transistors within 3 dB on the previous charging path, and it runs outside
+CI for its CPU time. The third review's findings on the output edge, the
+start from zero, power and CI's size are open and listed.
 
 The datasheet is `doc/datasheet.rst`. Its tables and the results table
 above are written by `make results` from one sign-off run, and its plots by
