@@ -480,11 +480,15 @@ later releases and stand in the pending list.
        and pulled VC up by 0.3 V with their gate charge (failure notes,
        section 7), so the gates that switch are those of the pair, and they
        swing between the rails. The base is 11 units with steps of one.
-     - gain_r1 and gain_r2 at the three corners (CI) and the five
-       crossings (``make crossings``); ``make compare`` for the real path
-       against an ideal source of the same code's current; ``make gains``
-       for G times I across codes. Old-path probe runs that hold VB and the
-       off-branch nodes are in the failure notes, section 7.
+     - gain_r1 and gain_r2 at the three corners (CI; the five crossings
+       of ``make crossings`` were not run on this release, listed).
+       ``make compare`` on the extracted core of 30ce8de read the real path
+       at 0.998, 1.026 and 0.994 of an ideal source of the same code's
+       current at typ, slow_cold and fast_hot (README, section 2.2), and on
+       the schematic G times I stayed within 0.30% over codes 000, 011 and
+       101 at typ (``make gains`` not run, listed). Old-path probe runs
+       that hold VB and the off-branch nodes are in the failure notes,
+       section 7.
    * - T2
      - high
      - offset_untrimmed was read at gain code 100 while the search picked
