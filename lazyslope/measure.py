@@ -170,8 +170,8 @@ def harmonic_bins(signal_bin, length):
     return bins
 
 
-def thd_db(samples, signal_bin):
-    """THD of a coherent record, harmonics 2 to 9 folded, in dB."""
+def signal_spectrum(samples, signal_bin):
+    """Power spectrum of a coherent record with its signal in signal_bin."""
     samples = np.asarray(samples, float)
     length = len(samples)
     if length < 8 or not 0 < signal_bin < length / 2:
@@ -181,21 +181,22 @@ def thd_db(samples, signal_bin):
     power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
     if power[signal_bin] == 0:
         raise MeasureError("the record has no signal in its bin")
-    harmonics = sum(power[bin] for bin in harmonic_bins(signal_bin, length))
+    return power
+
+
+def thd_db(samples, signal_bin):
+    """THD of a coherent record, harmonics 2 to 9 folded, in dB."""
+    power = signal_spectrum(samples, signal_bin)
+    harmonics = sum(power[bin] for bin in harmonic_bins(signal_bin, len(samples)))
     return 10 * np.log10(harmonics / power[signal_bin])
 
 
 def bins_dbc(samples, signal_bin, bins):
     """Power in the given bins of a coherent record against the signal's, in dB.
     A drift of the mean across the record shows in the lowest bins."""
-    samples = np.asarray(samples, float)
-    if not np.all(np.isfinite(samples)):
-        raise MeasureError("the record holds nan or inf")
-    if not all(0 < bin <= len(samples) // 2 for bin in [signal_bin, *bins]):
-        raise MeasureError(f"a record of {len(samples)} samples has no bins {signal_bin}, {list(bins)}")
-    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
-    if power[signal_bin] == 0:
-        raise MeasureError("the record has no signal in its bin")
+    power = signal_spectrum(samples, signal_bin)
+    if not all(0 < bin <= len(samples) // 2 for bin in bins):
+        raise MeasureError(f"a record of {len(samples)} samples has no bins {list(bins)}")
     return 10 * np.log10(max(sum(power[bin] for bin in bins), 1e-300) / power[signal_bin])
 
 
