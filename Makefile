@@ -140,7 +140,7 @@ clean:
 	rm -rf build
 
 # crossings, outside CI, before the corners are closed
-CROSSINGS := slow_hot,fast_cold_low,fast_hot_low,typ_wcs_high,typ_bcs_low
+CROSSINGS := slow_hot,fast_cold_low,fast_hot_low,typ_wcs_high,typ_bcs_low,slow_cold_bcs,fast_hot_wcs
 crossings: layout
 	signoff sim runs/crossings.toml trim_range startup convert_r1 convert_r2 --corner $(CROSSINGS) --out build/crossings -j 4
 
