@@ -14,6 +14,8 @@ RECORD = 64
 SIGNAL_BIN = 31
 SEARCH_LEVELS = 2
 LOW_BINS = (1, 2, 3)
+SENSE = ["v(xbench.xdut.sp)", "v(xbench.xdut.sn)"]
+PHASE = "v(xbench.xdut.ph2)"
 
 
 def layout(range_number, period, levels, ratio):
@@ -60,7 +62,7 @@ def main():
     slots, chosen, record_first, other, stimulus, end = layout(arguments.range, period, arguments.levels,
                                                                arguments.ratio)
     record_end = (record_first + RECORD) * period
-    session = search.Session("convert", stimulus, arguments.range, end, arguments.step)
+    session = search.Session("convert", stimulus, arguments.range, end, arguments.step, saves=[*SENSE, PHASE])
     volts = session.volts
 
     # The lead-in and the search slots only choose the code, so they run at
@@ -71,7 +73,7 @@ def main():
     inputs, chosen_delays = session.staircase_delays(chosen)
     gain = measure.gain(inputs, chosen_delays)
     half_delta = measure.half_gain_delta_pct(inputs, chosen_delays)
-    waves = session.record(["v(outp)", "v(outn)", "i(vdd)"], record_end)
+    waves = session.record(["v(outp)", "v(outn)", "i(vdd)", *SENSE, PHASE], record_end)
     if arguments.ratio:
         session.set_range(other_range)
         other_gain = session.staircase_gain(other)
@@ -92,6 +94,11 @@ def main():
     print(f"low_bins_dbc = {measure.bins_dbc(delays, SIGNAL_BIN, LOW_BINS):.3f}")
     print(f"dt_span_ps = {np.ptp(delays) * 1e12:.3f}")
     print(f"power_mw = {measure.power_mw(time[inside], waves['i(vdd)'][inside], volts):.4f}")
+
+    # latest fall of S in either half against the fall of PH2
+    margins = [measure.phase_margins(time, waves[sense], waves[PHASE], volts / 2, starts, period,
+                                     rising=False, name=f"S ({sense})") for sense in SENSE]
+    print(f"crossing_margin_ps = {np.min(margins) * 1e12:.1f}")
 
 
 if __name__ == "__main__":

@@ -34,20 +34,29 @@ def main():
     # the step of the gain that convert prints.
     session.simulator.run_until((search.LEAD - 0.2) * period, arguments.step, end, bounded=False)
 
-    gains, deltas = {}, {}
+    # A code whose latest edge misses its cycle loses conversions, which is
+    # recorded for that code, and the run goes on to the next one.
+    gains, deltas, converts = {}, {}, {}
     for code, staircase in zip(CODES, staircases):
         session.set_code("vgain", code, search.GAIN_BITS)
-        inputs, delays = session.staircase_delays(staircase)
+        try:
+            inputs, delays = session.staircase_delays(staircase)
+        except measure.MissingEdge as error:
+            converts[code] = 0
+            print(f"gain code {code:03b}: {error}", file=sys.stderr)
+            continue
+        converts[code] = 1
         gains[code] = measure.gain(inputs, delays)
         deltas[code] = measure.half_gain_delta_pct(inputs, delays)
         print(f"gain code {code:03b}: {gains[code] * 1e12:.2f} ps/V", file=sys.stderr)
     session.simulator.close()
 
     for code in CODES:
+        print(f"converts_code{code}_r{arguments.range} = {converts[code]}")
+    for code in gains:
         print(f"gain_code{code}_r{arguments.range}_ps_per_v = {gains[code] * 1e12:.3f}")
-    for code in CODES:
+    for code in deltas:
         print(f"half_delta_code{code}_r{arguments.range}_pct = {deltas[code]:.4f}")
-
 
 if __name__ == "__main__":
     try:

@@ -6,8 +6,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from lazyslope import measure
 
 PERIOD = 2.5e-9
@@ -18,16 +16,8 @@ CYCLES = {"r1": range(4, 6), "r2": range(8, 10)}
 
 def margins(time, outp, ph2, level, cycles):
     """Time from the first OUTP rise to the fall of PH2, in each cycle."""
-    starts = [cycle * PERIOD for cycle in cycles]
-    found = []
-    for start, (rises, _), (_, falls) in zip(starts, measure.cycle_edges(time, outp, level, starts, PERIOD),
-                                             measure.cycle_edges(time, ph2, level, starts, PERIOD)):
-        if len(falls) == 0:
-            raise measure.MeasureError(f"PH2 does not fall in the cycle at {start * 1e9:.3f} ns")
-        if len(rises) == 0:
-            raise measure.MeasureError(f"no OUTP edge in the cycle at {start * 1e9:.3f} ns")
-        found.append(falls[0] - rises[0])
-    return np.array(found)
+    return measure.phase_margins(time, outp, ph2, level, [cycle * PERIOD for cycle in cycles], PERIOD,
+                                 rising=True, name="OUTP")
 
 
 def main():

@@ -9,7 +9,7 @@
 .param vdd=1.2
 .param period=2.5n
 .param first=12
-.param change='-0.16*period'
+.param change=0
 
 * supply, clock and zero input
 VDD    vdd    0  {vdd}
@@ -25,8 +25,9 @@ VGAIN0 gain0  0  0
 
 * binary count
 * Code k holds in cycle first+k, after 12 cycles for the bias legs to
-* settle. Each bit changes late in the track phase, once the trim node has
-* been reset, so that a bank unit never opens while Y is high.
+* settle. Each bit changes at the clock edge that starts its cycle, once
+* the trim node has been reset, so that a bank unit never opens while Y is
+* high. The reset ends about 0.92 of a period into the cycle at slow_cold.
 VTRIM0 trim0  0  pulse(0 {vdd} {(first+1)*period+change}  50p 50p {1*period-50p}  {2*period})
 VTRIM1 trim1  0  pulse(0 {vdd} {(first+2)*period+change}  50p 50p {2*period-50p}  {4*period})
 VTRIM2 trim2  0  pulse(0 {vdd} {(first+4)*period+change}  50p 50p {4*period-50p}  {8*period})

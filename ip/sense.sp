@@ -4,13 +4,14 @@
 .subckt sense VDD VSS X S SB
 
 * skewed sensing inverter
-* The NMOS is made three times as strong as the PMOS, which puts the DC trip
-* point at 0.37 to 0.40 V over the corners, about 0.1 V above X at the start
-* of the ramp for a full-scale input. The lower crossing shortens the ramp
-* by about 60 ps at slow_cold, where the latest crossing comes close to the
-* fall of PH2.
-XMN   sx  X   VSS  VSS  sg13_lv_nmos  w=4u  l=0.5u   $ WL of 2 um2 for the threshold offset budget
-XMP   sx  X   VDD  VDD  sg13_lv_pmos  w=2u  l=0.5u   $ WL of 1 um2
+* Both devices keep the offset budget's gate areas at a quarter micron of
+* length. On a 0.55 V/ns ramp the chain then brings S down about 30 mV of X
+* sooner at slow_cold than at half a micron (about 55 ps), and the PMOS,
+* four times as strong, restores sx sooner when X is reset, which lets PH2
+* run longer. The DC trip point sits at 0.45 to 0.46 V over the corners
+* (block runs), well above the largest step at X.
+XMN   sx  X   VSS  VSS  sg13_lv_nmos  w=8u  l=0.25u  ng=3  $ WL of 2 um2 for the threshold offset budget
+XMP   sx  X   VDD  VDD  sg13_lv_pmos  w=4u  l=0.25u         $ WL of 1 um2
 
 * edge sharpener
 * The sensing inverter falls over about 300 ps on the ramp. Two gain stages

@@ -88,8 +88,8 @@ CORE = {
     "mgn1":  ("nmos",  1.0,   0.13, 1,  "dump",  "enb",   "VSS",   "VSS"),
     "mgn2":  ("nmos",  2.0,   0.13, 1,  "dump",  "sy",    "VSS",   "VSS"),
     # sense: skewed inverter and edge sharpener
-    "msn":   ("nmos",  4.0,   0.5,  1,  "sx",    "x",     "VSS",   "VSS"),
-    "msp":   ("pmos",  2.0,   0.5,  1,  "sx",    "x",     "VDD",   "VDD"),
+    "msn":   ("nmos",  8.0,   0.25, 3,  "sx",    "x",     "VSS",   "VSS"),
+    "msp":   ("pmos",  4.0,   0.25, 1,  "sx",    "x",     "VDD",   "VDD"),
     "msn2":  ("nmos",  4.0,   0.13, 1,  "sy",    "sx",    "VSS",   "VSS"),
     "msp2":  ("pmos",  4.0,   0.13, 1,  "sy",    "sx",    "VDD",   "VDD"),
     "msn3":  ("nmos",  6.0,   0.13, 2,  "S",     "sy",    "VSS",   "VSS"),

@@ -96,6 +96,22 @@ def conversions(time, outp, outn, level, starts, period):
     return count
 
 
+def phase_margins(time, signal, phase, level, starts, period, rising, name):
+    """Time from the first edge of signal (rising or falling) to the fall of
+    PH2 in each cycle, positive when the edge comes first. A cycle in which
+    either never happens raises MeasureError."""
+    found = []
+    for start, signal_edges, (_, phase_falls) in zip(starts, cycle_edges(time, signal, level, starts, period),
+                                                     cycle_edges(time, phase, level, starts, period)):
+        edges = signal_edges[0 if rising else 1]
+        if len(phase_falls) == 0:
+            raise MeasureError(f"PH2 does not fall in the cycle at {start * 1e9:.3f} ns")
+        if len(edges) == 0:
+            raise MissingEdge(f"no {name} edge in the cycle at {start * 1e9:.3f} ns")
+        found.append(phase_falls[0] - edges[0])
+    return np.array(found)
+
+
 def time_differences(time, outp, outn, level, starts, period):
     """dt = t(OUTN) - t(OUTP) of the first rising edges in each cycle.
 

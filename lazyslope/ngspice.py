@@ -59,6 +59,22 @@ class Ngspice:
         self.command(f"tran {step:.4e} {end:.6e}" if not self.started else "resume")
         self.started = True
 
+        # ngspice once ran past such a stop to the end of the transient, so
+        # every pause is checked against its stop.
+        reached = self.last_time()
+        if abs(reached - stop) > max(step, 1e-3 * stop):
+            raise SimulationError(f"the transient paused at {reached:.6e} s, not at its stop {stop:.6e} s")
+
+    def last_time(self):
+        """Time of the last point of the current transient."""
+        self.command("let lazyslope_last = time[length(time) - 1]")
+        output = self.command("print lazyslope_last")
+        found = re.search(r"lazyslope_last\s*=\s*(\S+)", output)
+        try:
+            return float(found.group(1))
+        except (AttributeError, ValueError):
+            raise SimulationError(f"ngspice printed no time for the pause: {output.strip()[:80]!r}") from None
+
     def alter(self, source, volts):
         self.command(f"alter {source} dc = {volts:.6g}")
 

@@ -17,6 +17,11 @@ SLOTS = 4
 # within 0.12% after a 3-cycle lead-in, so the first trial waits 4 cycles.
 LEAD = 4
 
+# A trial pauses late in its last cycle, after the latest output edge (0.87
+# of the period at slow_cold with gain code 000) and after the trim node has
+# been reset, so that a new trim code never opens a unit while Y is high.
+PAUSE = 0.96
+
 
 def nearest(trial, width, keep, distance):
     """Successive approximation over a monotonic code, then the nearer of
@@ -85,7 +90,7 @@ class Session:
     def delays(self, cycles, bounded=True):
         """Run through the given cycles and return dt of each. Unbounded,
         the run takes whatever step the truncation error allows."""
-        self.simulator.run_until((cycles[-1] + 0.8) * self.period, self.step, self.end, bounded)
+        self.simulator.run_until((cycles[-1] + PAUSE) * self.period, self.step, self.end, bounded)
         waves = self.simulator.waves(self.folder / "trial.txt", ["v(outp)", "v(outn)"])
         return measure.time_differences(waves["time"], waves["v(outp)"], waves["v(outn)"], self.volts / 2,
                                         [cycle * self.period for cycle in cycles], self.period)

@@ -62,7 +62,7 @@ class Stimulus:
     sine_stop: float = 0.0
 
     def change_time(self, cycle):
-        """Inputs change in the track phase, well before the sampling edge of their cycle."""
+        """Inputs change late in the cycle before their own, well before its sampling edge."""
         return cycle * self.period - 0.32 * self.period
 
     def sine_delay(self):

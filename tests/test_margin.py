@@ -46,3 +46,14 @@ def test_swapped_traces_do_not_pass():
 def test_missing_edge_fails():
     with pytest.raises(measure.MeasureError, match="no OUTP edge"):
         margin_post.margins(TIME, np.zeros_like(TIME), PH2, VDD / 2, [1])
+
+
+def test_crossing_margin_reads_the_fall_of_s():
+    sense = VDD - pulses([(PERIOD + 1.1e-9, PERIOD + 1.7e-9), (2 * PERIOD + 1.45e-9, 2 * PERIOD + 1.8e-9)])
+    found = measure.phase_margins(TIME, sense, PH2, VDD / 2, [PERIOD, 2 * PERIOD], PERIOD, rising=False, name="S")
+    assert found * 1e12 == pytest.approx([300, -50], abs=0.5)
+
+
+def test_s_that_never_falls_fails():
+    with pytest.raises(measure.MissingEdge, match="no S edge"):
+        measure.phase_margins(TIME, np.full_like(TIME, VDD), PH2, VDD / 2, [PERIOD], PERIOD, rising=False, name="S")

@@ -62,3 +62,18 @@ def test_readme_without_a_table_fails(tmp_path):
     readme.write_text("no table here\n")
     with pytest.raises(results_table.TableError, match="no results table"):
         results_table.replace_table(readme, [results_table.HEADER])
+
+
+def test_gain_code_that_lost_an_edge_is_named(tmp_path):
+    run = tmp_path / "gains" / "spec" / "gain_codes_r2" / "typ"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text("* vtc_core, extracted by Magic\n")
+    (run / "command.log").write_text("converts_code0_r2 = 0\nconverts_code1_r2 = 1\n"
+                                     "gain_code1_r2_ps_per_v = 640.000\n")
+    arguments = type("Arguments", (), {"gains": tmp_path / "gains"})
+    lines = results_table.gains_rst(arguments)
+    rows = {line.split("- ")[1]: index for index, line in enumerate(lines) if line.startswith("   * - ")}
+    first, second = rows["000"], rows["001"]
+    assert lines[first + 4] == "     - edge lost"
+    assert lines[second + 4] == "     - 640.0"
+    assert lines[second + 1] == "     - pending"

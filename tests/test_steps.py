@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from lazyslope.ngspice import Ngspice
+from lazyslope.ngspice import Ngspice, SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -68,11 +68,49 @@ def test_a_deck_without_stops_is_bounded(tmp_path):
     assert bounded_spans(deck) == [(0.0, pytest.approx(20e-9))]
 
 
+class Scripted(Ngspice):
+    """An Ngspice whose commands are recorded, and whose transient always
+    pauses at the time given."""
+
+    def __init__(self, pauses_at):
+        self.started, self.sent, self.pauses_at = False, [], pauses_at
+
+    def command(self, text):
+        self.sent.append(text)
+        return f"lazyslope_last = {self.pauses_at(self.sent):.10e}\n" if text.startswith("print") else ""
+
+
 def test_a_paused_transient_switches_its_largest_step():
-    simulator = Ngspice.__new__(Ngspice)
-    simulator.started, sent = False, []
-    simulator.command = sent.append
+    stops = iter([10e-9, 15e-9])
+    simulator = Scripted(lambda sent: next(stops))
     simulator.run_until(10e-9, 2.5e-12, 20e-9, bounded=False)
     simulator.run_until(15e-9, 2.5e-12, 20e-9)
-    assert sent == ["set nostepsizelimit", "stop when time = 1.000000e-08", "tran 2.5000e-12 2.000000e-08",
-                    "unset nostepsizelimit", "stop when time = 1.500000e-08", "resume"]
+    steps = [text for text in simulator.sent if not text.startswith(("let", "print"))]
+    assert steps == ["set nostepsizelimit", "stop when time = 1.000000e-08", "tran 2.5000e-12 2.000000e-08",
+                     "unset nostepsizelimit", "stop when time = 1.500000e-08", "resume"]
+
+
+def test_a_transient_that_ran_past_its_stop_fails():
+    simulator = Scripted(lambda sent: 20e-9)
+    with pytest.raises(SimulationError, match="not at its stop"):
+        simulator.run_until(10e-9, 2.5e-12, 20e-9)
+
+
+def test_a_pause_without_a_printed_time_fails():
+    simulator = Scripted(lambda sent: 10e-9)
+    simulator.command = lambda text: "Error: no such vector\n" if text.startswith("print") else ""
+    with pytest.raises(SimulationError, match="no time"):
+        simulator.run_until(10e-9, 2.5e-12, 20e-9)
+
+
+def test_ngspice_pauses_at_its_stop(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text("* rc\nv1 in 0 pulse(0 1 0 10p 10p 1n 2n)\nr1 in out 1k\nc1 out 0 100f\n.end\n")
+    simulator = Ngspice(deck, tmp_path / "rc.log")
+    try:
+        simulator.run_until(3.3e-9, 10e-12, 10e-9)
+        assert simulator.last_time() == pytest.approx(3.3e-9, abs=1e-15)
+        simulator.run_until(10e-9, 10e-12, 10e-9)
+        assert simulator.last_time() == pytest.approx(10e-9, abs=1e-15)
+    finally:
+        simulator.close()

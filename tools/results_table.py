@@ -26,6 +26,7 @@ import trim_range_post  # noqa: E402
 
 CORNERS = ("typ", "slow_cold", "fast_hot")
 LIMITS = ROOT / "signoff" / "lazyslope.limits.toml"
+CONFIG = ROOT / "signoff" / "lazyslope.toml"
 CROSSINGS = ROOT / "runs" / "crossings.toml"
 HEADER = "| Row | Limit | typ | slow_cold | fast_hot | Status |"
 PENDING = "pending"
@@ -58,7 +59,8 @@ def _within(row, value):
 
 
 def rows_of_limits():
-    return tomllib.loads(LIMITS.read_text())["spec"]
+    """The locked rows, then the project's own rows of its configuration."""
+    return tomllib.loads(LIMITS.read_text())["spec"] + tomllib.loads(CONFIG.read_text()).get("spec", [])
 
 
 def corners_of(row):
@@ -327,16 +329,21 @@ def trim_rst(arguments, values):
 
 
 def gain_codes(folder):
-    """{(code, range, corner): gain in ps/V} from every bench of a gain-code run that prints
-    gain_codeN_rR_ps_per_v, and the (bench, corner) runs that held them."""
-    pattern = re.compile(r"^gain_code(\d)_r(\d)_ps_per_v$")
+    """{(code, range, corner): gain in ps/V, or None where the staircase lost
+    an output edge} from every bench of a gain-code run, and the (bench,
+    corner) runs that held them."""
+    gain = re.compile(r"^gain_code(\d)_r(\d)_ps_per_v$")
+    lost = re.compile(r"^converts_code(\d)_r(\d)$")
     table, benches = {}, set()
     for bench in sorted(path.name for path in (Path(folder) / "spec").glob("*") if path.is_dir()):
         for corner in CORNERS:
             for run in run_folders(folder, bench, corner)[:1]:
                 for name, value in printed(run).items():
-                    if found := pattern.match(name):
+                    if found := gain.match(name):
                         table[int(found.group(1)), int(found.group(2)), corner] = value
+                        benches.add((bench, corner))
+                    elif (found := lost.match(name)) and value == 0:
+                        table[int(found.group(1)), int(found.group(2)), corner] = None
                         benches.add((bench, corner))
     if not table:
         raise TableError(f"{folder}: no gain_codeN_rR_ps_per_v figure in any run")
@@ -348,13 +355,20 @@ def gains_rst(arguments):
         return ["The gain at each coarse code is pending, because no gain-code run (``make gains``) was "
                 "given to the generator."]
     table, benches = gain_codes(arguments.gains)
-    body = []
-    for code in range(8):
-        body.append([f"{code:03b}"] + [f"{table[code, rank, corner]:.1f}" if (code, rank, corner) in table else PENDING
-                                       for rank in (1, 2) for corner in CORNERS])
+
+    def cell(code, rank, corner):
+        if (code, rank, corner) not in table:
+            return PENDING
+        value = table[code, rank, corner]
+        return "edge lost" if value is None else f"{value:.1f}"
+
+    body = [[f"{code:03b}"] + [cell(code, rank, corner) for rank in (1, 2) for corner in CORNERS]
+            for code in range(8)]
     kind = ", ".join(sorted({source(arguments.gains, bench, corner) for bench, corner in benches}))
-    intro = (f"The table below gives the gain of a nine-level staircase at every coarse code, on the {kind} "
-             f"core (run folder ``{label(arguments.gains)}``).")
+    intro = (f"The table below gives the gain of a nine-level staircase across 90% of full scale at every "
+             f"coarse code, on the {kind} core (run folder ``{label(arguments.gains)}``). Where a cell reads "
+             f"edge lost, the staircase at that code lost an output edge, and the code does not convert the "
+             f"whole range there.")
     header = ["GAIN2..0"] + [f"r{rank} {corner}, ps/V" for rank in (1, 2) for corner in CORNERS]
     return [intro, ""] + list_table(header, body)
 
