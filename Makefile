@@ -102,12 +102,12 @@ schematic-trim-%:
 	signoff sim $(CONFIG) trim_search --schematic --corner $* --out build/schematic/trim_$* -j $(JOBS)
 
 # The corners run at the codes that convert_r1 picks on the extracted core
-# (110 at slow_cold, 010 at fast_hot).
+# (101 at slow_cold, 010 at fast_hot).
 power: layout
 	signoff sim $(CONFIG) power --corner typ --out build/power
 
 power-corners: layout
-	signoff sim $(CONFIG) power --corner slow_cold -D power_code=6 --out build/power_slow_cold
+	signoff sim $(CONFIG) power --corner slow_cold -D power_code=5 --out build/power_slow_cold
 	signoff sim $(CONFIG) power --corner fast_hot -D power_code=2 --out build/power_fast_hot
 
 # Datasheet tables and plots from one signoff run and the runs above. The

@@ -185,8 +185,9 @@ The converter is specified over the conditions below.
        an sg13g2_inv_4 input with 15 fF of wire
 
 Every figure is judged at the three corners below. The crossing corners of
-``runs/crossings.toml`` pair the supply with the other passive corner, and
-are run outside CI (section 5.3).
+``runs/crossings.toml`` (section 5.3) set the supply, the temperature and
+the passives against the MOS corner in the other pairings, and are run
+outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -258,6 +259,9 @@ The figures are measured as follows.
    * - Power
      - Mean VDD current over the THD record times VDD, which includes the
        testbench's IBIAS and the TDC load
+   * - Crossing margin
+     - Time from the latest fall of S in either half to the fall of PH2,
+       which stops the ramp, over the THD record
 
 5.1 At the sign-off corners
 ---------------------------
@@ -265,8 +269,10 @@ The figures are measured as follows.
 .. include:: tables/rows.rst
 
 Gains are taken after the coarse search, and offsets at the codes in use
-at typ (untrimmed) or after the trim search. The 500 MS/s rows are stretch rows at
-typ, with a 242.19 MHz input. A row marked pending has no figure yet or is
+at typ (untrimmed) or after the trim search. The 500 MS/s rows are stretch
+rows at typ, with a 242.19 MHz input. The last four rows are the project's
+own: the conversions of the range-2 record, the crossing margin of each
+range, and the gain of the model's block runs. A row marked pending has no figure yet or is
 missed, and stands in the pending list (``signoff/pending``) with its
 figure. The source column is read from each run folder's netlist, in which
 vtc_core is the extraction. Note that signoff's own table
@@ -285,8 +291,24 @@ in the results table of the README.
 5.3 Crossings
 -------------
 
-``make crossings`` was not run on the steering cell of this release, so no
-crossing figures are given (listed).
+``make crossings`` runs trim_range, startup, convert_r1 and convert_r2 on
+the extracted core at the seven crossing corners of ``runs/crossings.toml``:
+slow_hot (ss, 1.08 V, 85 C, wcs), fast_cold_low (ff, 1.08 V, -40 C, bcs),
+fast_hot_low (ff, 1.08 V, 85 C, bcs), typ_wcs_high (tt, 1.32 V, 27 C, wcs),
+typ_bcs_low (tt, 1.08 V, 27 C, bcs), slow_cold_bcs (ss, 1.08 V, -40 C, bcs)
+and fast_hot_wcs (ff, 1.32 V, 85 C, wcs). The last two set the passives
+against the transistors.
+
+.. include:: tables/crossings.rst
+
+Both ranges convert 64 of 64 full-scale samples at every crossing, and
+every THD, trim and crossing-margin row holds there. gain_r2 misses at
+slow_hot, 605.3 ps/V against 608 (listed). The search's two-level trials
+read code 110 at 624.0 ps/V and code 101 at 662.4, so it picked 110, whose
+nine-level staircase reads 3.0% lower than its trial, with the gain of its
+upper half 3.75% below that of its lower half. The cause of that bend is
+not isolated. gain_r1 at slow_hot, 304.7 ps/V, is met by 0.7 ps/V. The
+power rows are stated at typ; at 1.32 V the converter draws up to 3.2 mW.
 
 6. Gain and range
 =================
@@ -341,13 +363,23 @@ unit carries about 5.2 uA at typ.
      - 18
      - lowest
 
-The gain spreads about 1.31 to 1 over the corners at one code, and the
-path reaches 1.42 to 1 between codes 001 and 110, so every corner keeps a
-code to spare on each side. The gain times the current is constant from
-code to code, since nothing in the path splits the current by X.
+The gain times the current is constant from code to code, since nothing
+in the path splits the current by X. The table below, from ``make gains``
+(nine-level staircases across 90% of full scale at every code), gives the
+gain at each code and corner. At one code the gain spreads 1.30 to 1 from
+slow_cold to fast_hot (code 100 in range 1: 351.4 and 269.9 ps/V), and from
+code 000 to code 111 it falls 1.61 to 1 (range 1, typ).
 
-The gain at each code and corner is measured by ``make gains``, which was
-not run on the steering cell of this release.
+In range 1 every code converts the whole range at the three corners, and
+each corner has converting codes on both sides of the code that the search
+picks. In range 2 codes 001 to 111 convert the whole range at the three
+corners, and code 000 loses output edges at all three: its ramp ends so
+late that the trim node is reset before the output edge leaves the buffer
+(failure notes, section 8). At fast_hot the search picks 010 in range 2,
+and the only converting code on its high-gain side is 001, at 674.5 ps/V,
+just above the 672 ps/V of the window. The search counts a code that
+loses an edge as one of infinite gain and goes on to more current, so it
+does not settle on code 000 in range 2.
 
 .. include:: tables/gain_codes.rst
 
@@ -365,8 +397,11 @@ unit is two minimum MIMs in series. The step between adjacent codes is
 where Cu is the unit (about 1.0 fF), Veff the level at which the buffer's
 first stage decides (0.68 V at typ) and I the starved current (180 uA).
 Code 10000 is untrimmed. Lower codes move OUTP earlier and raise dt, and
-higher codes move it later. A trim code holds for one range and one gain
-code, because the untrimmed offset depends on both.
+higher codes move it later. A trim code holds for one range, one gain
+code, and the supply and temperature at which its search ran, because the
+untrimmed offset depends on all of them. A code found at typ and held at
+-40 C and 1.08 V leaves a residual offset beyond 4 ps, so the search is
+repeated whenever the supply or the temperature moves.
 
 .. include:: tables/trim_codes.rst
 
@@ -377,44 +412,62 @@ code, because the untrimmed offset depends on both.
 =========
 
 One period is 2.5 ns. PH1 (track and reset) follows CLK low and PH2
-(convert) follows CLK high, with a non-overlap gap on each side. X is held at VSS in PH1 and floats only in the gap, so the ramp
-starts with the charge sharing. The source's current goes back to VSS as
-soon as the sensing chain trips, one stage ahead of the end of the ramp,
-so the cascode never loses its drain.
+(convert) follows CLK high, with a non-overlap gap on each side. PH2 ends
+on a delayed copy of the clock (two short inverter stages and a pass gate
+in the pulse generator), so that it falls about 330 ps after CLK falls at
+typ, 500 ps at slow_cold and 240 ps at fast_hot, and PH1 follows it through
+the non-overlap feedback. X is held at VSS in PH1 and floats only in the
+gap, so the ramp starts with the charge sharing. The source's current goes
+back to VSS as soon as the sensing chain trips, one stage ahead of the end
+of the ramp, so the cascode never loses its drain.
 
-The timing table below was made by ``make power`` on the previous release's
-charging path, and was not repeated for the steering cell.
+The timing table below was made by ``make power`` and ``make
+power-corners`` on the extracted core, at the codes that the coarse search
+of convert_r1 picks at each corner.
 
 .. include:: tables/timing.rst
 
 The planned column holds the times of the timing plan at typ and its
-limits over the corners. The corners run at the codes that the coarse
-search picked there. Two events miss their plan on the extracted core. The
-S1 gate falls slower than planned, and the latest output edge of a
-full-scale record comes much later than planned, so its margin to the fall
-of PH2 is short of 250 ps even at the codes that the search picks. At
-slow_cold every output edge of the record comes after PH2 has fallen. The
-convert benches still count every cycle there as a conversion, because a
-conversion asks only that each output rises once and falls again within
-its period. The settling of the charge sharing is not measured by this
-testbench. The latest edge at the extremes of code and input (gain code
-000, trim 11111, most negative input) is measured by ``make margin`` and
-is listed as missed in the pending list.
+limits over the corners. PH2 and PH1 come later than the plan, by the
+delayed end of PH2. The fall of S, which the sensing chain gives when X
+crosses its threshold, comes well before PH2 falls in both ranges, at the
+sign-off corners and at the crossings (rows crossing_margin_r1 and
+crossing_margin_r2, sections 5.1 and 5.3). The output edge follows S
+through the delay trim and the output buffer, about 250 ps later, so the
+latest output edge of the power bench's range-1 record comes 87 ps before
+PH2 falls at typ, 58 ps before it at fast_hot and 85 ps after it at
+slow_cold, short of the plan's 250 ps (listed). An output edge after PH2
+has fallen still counts as a conversion: the ramp has crossed before the
+source turned off, the trim and the buffer finish the edge before PH1 rises
+and resets them, and a conversion asks only that each output rises once
+and falls again within its period.
+
+The smallest output pulse is 325 ps, at fast_hot, against the plan's
+300 ps, and at slow_cold the output falls 139 ps before the period ends.
+The S1 gate falls slower than planned at every corner (listed). The
+settling of the charge sharing is not measured by this testbench. The
+latest edge at the extremes of code and input (gain code 000, trim 11111,
+most negative input) is measured by ``make margin``, which was not run on
+this release (listed).
 
 9. Power
 ========
 
 The rows power_r1 and power_r2 (section 5.1) hold the total. The split
-below was made by ``make power`` on the previous release's charging path,
-and was not repeated for the steering cell, whose cores carry more source
-current and two 5 uA cascode-bias legs.
+below was made by ``make power`` at typ, at the gain code that the search
+of convert_r1 picks there.
 
 .. include:: tables/power.rst
 
-The pulse generator takes the largest share. The trims carry their starved
-current for the whole period, steered to VSS between conversions, so that
-the starver never leaves saturation. The bench's part is the 20 uA of
-IBIAS, drawn from VDD by the testbench, and the TDC load cells.
+The pulse generator takes the largest share, 0.83 mW against the 0.5 mW of
+the plan's budget, and the total misses the plan's 2.0 mW aim (listed). The
+two cores take 0.93 mW against 0.85 mW, the trims 0.44 mW against 0.42 mW
+and the buffers 0.07 mW against 0.06 mW, and the bias generator stays
+within its 0.15 mW. The trims carry their starved current for the whole
+period, steered to VSS between conversions, so that the starver never
+leaves saturation. The bench's part is the 20 uA of IBIAS, drawn from VDD
+by the testbench, and the TDC load cells. The power rows are stated at
+typ; at 1.32 V the converter draws more (section 5.3).
 
 10. Model
 =========
@@ -467,8 +520,11 @@ capacitance only and goes back into every bench of the converter.
 
 Every row missed on the extracted core and every part not built stands in
 the pending list with its figure, and CI prints it. In this release these
-are trim_step at slow_cold, the range ratio, the model bench's rows, and
-the runs that were not repeated for the steering cell (crossings, gain at
-every code, power split and model). The failures met on the way are
-recorded in the failure notes, and the findings of the three reviews in the
-design review table.
+are the range ratio, gain_r2 at the slow_hot crossing, the model bench's
+rows (run outside CI, not repeated on the steering cell), the latest
+output edge against the plan's 250 ps, the forced edge for a sample beyond
+the ramp's reach (without which range 2 at code 000 loses edges), the start
+from zero supply, the power aim, the S1 gate edge, the core area and CI's
+size. The failures met on the way are recorded in the failure notes, and
+the findings of the three reviews and later ones in the design review
+table.

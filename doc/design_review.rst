@@ -559,3 +559,35 @@ later releases and stand in the pending list.
        sampling network.
      - Not in this release.
      - Listed (t9-sampling-floor).
+
+7. Later findings
+=================
+
+The rows below hold faults found in the landed design after the third
+review, each in at most 40 words.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 32 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - high
+     - Range 2 lost conversions at ss, 1.08 V, -40 C with bcs passives:
+       the ramp outlasted PH2.
+     - PH2 ends on a delayed clock, and the sensing chain and the output
+       reset are faster (failure notes, section 8).
+     - function_r2, crossing_margin_r1 and crossing_margin_r2 (CI);
+       ``make crossings``.
+   * - L2
+     - medium
+     - The datasheet let a trim code be held over supply and temperature,
+       claimed a spare gain code on each side everywhere, and gave a void
+       range-2 THD figure.
+     - Corrected from the project's own runs.
+     - A reading of the datasheet and the README against ``make crossings``
+       and ``make gains``.

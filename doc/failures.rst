@@ -564,7 +564,95 @@ schematic, unless a row says otherwise.
      - Source leg diodes of six units instead of eight and VC legs of 5 uA:
        2.419 and 2.430 mW (run conv3).
 
-8. Rows still open
+8. End of the ramp
+==================
+
+The rows below come from scratch runs of the core bench on the extracted
+core (one half, nine-level staircases at a fixed gain code), from block
+runs of the pulse generator and the sensing chain, and from the runs
+named in a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Range 2 lost output edges at ss, 1.08 V, -40 C with bcs passives,
+       where the search picks code 010. S fell up to 240 ps after PH2
+       fell, 151 ps after it in the core bench.
+     - The fall of PH2 stops the source. The sensing chain brought S down
+       with X at 0.68 V on the ramp at slow_cold, 0.26 V above its DC trip
+       point, and the reset from PH1 to the falling output took 750 ps, so
+       PH2 could not simply run longer.
+     - The sensing inverter keeps its gate areas at 0.25 um of length, the
+       output pull-down is 1 um (the output falls 460 ps after PH1 rises
+       at slow_cold), and PH2 ends on a delayed clock, 300 ps later at
+       slow_cold. S then falls 178 ps before PH2 at that crossing.
+   * - In the crossing run of the previous circuits (crossings_base), the
+       range-2 search at slow_cold_bcs found no edge at codes 010 and 011
+       and ended at code 100 with 558 ps/V.
+     - Each search trial paused at 0.8 of the period, before the latest
+       output edges at slow corners (0.83 to 0.87 of the period).
+     - Trials pause at 0.96 of the period, after the latest edge and after
+       the trim node has reset.
+   * - trim_step at slow_cold read 5.13 ps against 5 in the clean-clone CI
+       run of 214a3b9, where the previous release read 4.82 ps.
+     - trim_range changed its bits at 0.84 of the period, and at slow_cold
+       S rose at 0.83 of the period on the extracted core, so the trim node
+       was still high and a newly opened unit kept its plate below ground.
+     - Each bit changes at the clock edge that starts its cycle. The step
+       reads 4.81 ps at slow_cold (scratch run).
+   * - With a 2 um output pull-down, which made the reset at slow_cold
+       390 ps, the smallest output pulse at fast_hot read 298.8 ps against
+       the plan's 300 ps, where the previous circuits read 313.4 ps (power
+       bench at code 010).
+     - The output fell 176 ps after PH1 rose at fast_hot, while the latest
+       edge came only 123 ps before PH1 rose.
+     - A 1 um pull-down: 325.1 ps at fast_hot, and at slow_cold the output
+       still falls 139 ps before the period ends (scratch power runs).
+   * - A delay chain of three 0.5 um stages ended PH2 at 2.22 ns at
+       slow_cold, and the outputs fell after the period had ended.
+     - Long-channel stages at slow_cold.
+     - Two short stages, 300 ps at slow_cold.
+   * - The first gate for the late end of PH2 raised PH2B 42 to 63 ps
+       before PH2 fell and took 55 uW more at typ (block runs).
+     - The stacked PMOS that ends PH2 was slower than the stacked NMOS that
+       ends PH2B, and the new gates added about 70 fF of switched load.
+     - The untimed fall of PH2 and rise of PH2B are driven at half
+       strength. They now come within 10 ps of each other, and the pulse
+       generator takes 12 uW more than before.
+   * - A sensing PMOS of 3 um by 0.33 um, tried for less crowbar current
+       while X waits at its final level, slowed the reset by 90 ps at
+       slow_cold.
+     - Its pull-up on sx is about half as strong as 4 um by 0.25 um.
+     - Not kept.
+   * - convert_r2 at typ passed the stop of its last search trial in the
+       clean-clone CI run of 214a3b9, and the rest of its transient ran at free steps.
+     - ngspice did not trigger ``stop when time = 3.95e-08``.
+     - The driver checks every pause against its stop, and a missed stop
+       now fails the run (``lazyslope/ngspice.py``).
+   * - Range 2 at code 000 loses output edges at typ, slow_cold and
+       fast_hot (make gains), and in the core bench at fast_hot_wcs and
+       typ_wcs_high, although S falls 17 to 163 ps before PH2 at the fast
+       corners.
+     - The trim and the buffer take about 250 ps after S, and the trim
+       node is reset soon after PH1 rises, 64 ps after PH2 falls at
+       fast_hot. The late clock follows the MOS corner and adds only
+       140 ps there.
+     - Open (the forced edge is not built). The search does not settle on
+       code 000 in range 2, and the gain-code table names the codes that
+       lose edges.
+   * - gain_r2 at the slow_hot crossing reads 605.3 ps/V against 608 at
+       code 110 (make crossings). The circuits before the late end of PH2
+       picked 101 there and read 652.8 ps/V (scratch run).
+     - The two-level trials read 110 at 624.0 ps/V, but its nine-level
+       staircase bends: the upper half's gain is 3.75% below the lower
+       half's. The cause of the bend is not isolated.
+     - Open (listed).
+
+9. Rows still open
 ==================
 
 .. list-table::
@@ -574,18 +662,8 @@ schematic, unless a row says otherwise.
    * - Failure
      - Cause
      - Fix
-   * - trim_step at slow_cold read 5.13 ps against 5 in the clean-clone CI
-       run of 214a3b9, where the previous release read 4.82 ps.
-     - Not isolated. The release changed the sense chain's last two
-       stages, the X reset and the dump drive on SB.
-     - Open (listed).
    * - The range ratio at one code spans 1.985 to 2.030 on the extracted
        core (clean-clone CI run of 214a3b9).
      - Not found. The spread over the corners is larger than a C2 trim can
        centre within 1%.
      - Open (listed).
-   * - convert_r2 at typ passed the stop of its last search trial in the
-       same run, and the rest of its transient ran at free steps.
-     - ngspice did not trigger ``stop when time = 3.95e-08``.
-     - Open (listed as missed-stop). The driver does not yet check that a
-       stop was reached.

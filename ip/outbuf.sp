@@ -13,6 +13,6 @@ XMP1  n  A  VDD  VDD  sg13_lv_pmos  w=12u   l=0.13u  ng=6
 
 * second stage
 XMP2  Y  n  VDD  VDD  sg13_lv_pmos  w=3u    l=0.13u  ng=1  $ drives the flop clock and inv_4 load
-XMN2  Y  n  VSS  VSS  sg13_lv_nmos  w=2u    l=0.13u  ng=1  $ reset, ends before the period at slow_cold
+XMN2  Y  n  VSS  VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ reset: falls 200 ps after PH1 at fast_hot (pulse above 300 ps), 460 ps at slow_cold
 
 .ends outbuf

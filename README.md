@@ -47,12 +47,13 @@ corner.
 ## 2. Results
 
 The table below gives every row of the specification at each corner on the
-extracted core, from the clean-clone CI run of commit 214a3b9
-(`signoff run signoff/lazyslope.toml`, 2026-12-22, 8 cores). It was printed by
+extracted core, from the clean-clone CI run of commit 1644d34
+(`signoff run signoff/lazyslope.toml`, 2026-12-23, 8 cores), followed by
+the project's own rows of `signoff/lazyslope.toml`. It was printed by
 `tools/results_table.py` from that run's `spec/values.csv` and
 `report.json`. Gains are taken after the coarse search, and untrimmed
-offsets at the code that the search picks at typ in each range (011 in
-range 1, whose typ gain lies between 011 and 100, and 100 in range 2). The search picked 100, 101 and 010 in range 1
+offsets at gain code 011 in range 1, whose typ gain lies between 011 and
+100, and at 100 in range 2. The search picked 100, 101 and 010 in range 1
 and 100, 110 and 010 in range 2 at typ, slow_cold and fast_hot.
 
 | Row | Limit | typ | slow_cold | fast_hot | Status |
@@ -78,14 +79,12 @@ and 100, 110 and 010 in range 2 at typ, slow_cold and fast_hot.
 | thd_500_r2 | at most -45 dB | pending |  |  | stretch, pending |
 
 The THD record is 64 coherent samples of 193.75 MHz at full scale. Rows
-marked pending are missed and stand in `signoff/pending` with their figures.
-trim_step at slow_cold (5.13 ps) is missed in this release. convert_r2 at
-typ passed the stop of its last search trial and ran the rest of its
-transient at free steps, so its THD (-47.9 dB) and range ratio in that run
-are not valid measurements (listed as missed-stop). The same bench at typ
-read -67.5 dB on the same charging path in run conv3, before PH2 went back
-on the clock edge. The 500 MS/s rows are stretch rows, run at typ only. The
-model rows are judged by `make model` outside CI (section 6).
+marked pending stand in `signoff/pending` with their figures. The model
+rows are judged by `make model` outside CI (section 6), and the 500 MS/s
+rows are stretch rows, run at typ only. function_r2 counts the
+conversions of the range-2 record, and crossing_margin_r1 and
+crossing_margin_r2 give the time from the latest fall of S in either half
+to the fall of PH2, which stops the ramp, over the same record.
 
 The schematic runs of earlier releases simulated the previous charging path
 and were not repeated for the steering cell, so no schematic table is
@@ -105,19 +104,29 @@ CI run.
 | Area (signoff's figure) | 2027 um2 |
 | Verdict | SIGNOFF PASS |
 
-The stress check in the same run read 1.481 V at most over every MOS at
-fast_hot on the extracted core (454 devices), under the 1.6 V limit.
+The stress check in the same run read 1.502 V at most over every MOS at
+fast_hot on the extracted core (470 devices), under the 1.6 V limit.
 
 ### 2.1 Crossings
 
-The crossing corners of `runs/crossings.toml` pair the supply with the
-other passive corner. `make crossings` was not run on the steering cell of
-this release (listed), so no crossing figures are given. On scratch runs
-of the schematic core bench with an earlier cut of the steering cell (one
-half, gain read from the fall of S), the
-gain at one code at the five crossings sat inside its span between
-slow_cold and fast_hot, 1.31 to 1, which the coarse path covers with a code
-to spare on each side.
+`make crossings` runs the trim range, start-up and both convert benches on
+the extracted core at the seven crossing corners of `runs/crossings.toml`:
+the supply paired with the other passive corner, the ends of the
+temperature range at one supply, and the passives set against the
+transistors (ss, 1.08 V, -40 C with bcs passives, and ff, 1.32 V, 85 C with
+wcs). The datasheet's section 5.3 gives every figure. Both ranges convert
+64 of 64 full-scale samples at every crossing, and the THD, trim and
+crossing-margin rows hold there. gain_r2 misses at slow_hot (ss, 1.08 V,
+85 C, wcs), 605.3 ps/V against 608 (listed): the search picked code 110
+from its two-level trials, and the nine-level staircase of the row bends
+there, its upper half's gain 3.75% below its lower half's.
+
+`make gains` gives the gain of a nine-level staircase at every code at
+typ, slow_cold and fast_hot (datasheet, section 6). In range 1 every code
+converts the whole range at the three corners. In range 2 codes 001 to 111
+do, and code 000 loses output edges at all three, so at fast_hot, where
+the search picks 010, the only converting code on the high-gain side is
+001 (674.5 ps/V).
 
 ### 2.2 Charging path
 
@@ -125,8 +134,8 @@ to spare on each side.
 ideal source of the same code's current, switched by the same enable, in a
 9-level range-1 staircase at code 011. The run below was made on the
 extracted core of commit 30ce8de, whose charging path is that of this
-release (its PH2 ended later and its bias legs were larger). A rerun on the
-final commit timed out beside the CI run.
+release (its bias legs were larger, and its sensing chain and the end of
+PH2 differ). It was not repeated on this release.
 
 | Figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
@@ -190,48 +199,50 @@ The design-review runs are make targets outside CI, recorded in
 
 ## 5. Bench run time
 
-The clean-clone CI run of commit 214a3b9 took 35.0 minutes on 8 cores and
-188 CPU minutes (the `time` line that `.ci/run` prints), with two other
-runs beside it for part of the time. `.ci/run` ends with the table below,
-printed by `tools/bench_times.py --run` from the run folders of the
-sign-off runs, the stress check and the planted faults. The seconds are
-each run folder's span, which on one ngspice thread stand for its CPU
-seconds less the contention of 8 runs at once, and the Newton iterations
-are those that ngspice logged, which do not follow the machine. The core
-bench's deck prints no count. All of CI came to about 4.6 million Newton
-iterations, against the 3.0 million of the plan's budget (listed). The
-model bench with its transistor records (`make model`, about 0.95 million
-iterations) is not in CI.
+The clean-clone CI run of commit 1644d34 took 71.6 minutes on 8 cores and
+442 CPU minutes (the `time` line that `.ci/run` prints), with nothing else
+running until its last 11 minutes, when the crossing runs started beside
+the planted faults. On 2 cores of this machine it would take about 220
+minutes, past the 120 that a CI run may take (listed). The same runs took 188 CPU minutes for 4.60
+million Newton iterations on the machine of an earlier release, so a
+Newton iteration cost about 2.3 times as much here. `.ci/run` ends with
+the table below, printed by `tools/bench_times.py --run` from the run
+folders of the sign-off runs, the stress check and the planted faults. The
+seconds are each run folder's span, which on one ngspice thread stand for
+its CPU seconds less the contention of 8 runs at once, and the Newton
+iterations are those that ngspice logged, which do not follow the machine.
+The core bench's deck prints no count. All of CI came to 4.77 million
+Newton iterations, against the 3.0 million of the plan's budget (listed).
+The model bench with its transistor records (`make model`, about 0.95
+million iterations on the previous charging path) is not in CI.
 
 | Bench | Runs | Mean seconds a run, by corner | Seconds in all | Newton iterations in all |
 |---|---|---|---|---|
-| fault c2_y_side model_blocks | 1 | typ 486 | 486 | 240152 |
-| fault trim_msb_half trim_range | 3 | fast_hot 322, slow_cold 289, typ 305 | 916 | 235139 |
-| lazyslope convert500_r1 | 1 | typ 475 | 475 | 210649 |
-| lazyslope convert500_r2 | 1 | typ 531 | 531 | 209621 |
-| lazyslope convert_r1 | 3 | fast_hot 783, slow_cold 789, typ 772 | 2344 | 857972 |
-| lazyslope convert_r2 | 3 | fast_hot 754, slow_cold 752, typ 421 | 1927 | 709209 |
-| lazyslope model_blocks | 1 | typ 332 | 332 | 243139 |
-| lazyslope offset | 30 | typ 38 | 1148 | 393609 |
-| lazyslope startup | 3 | fast_hot 159, slow_cold 153, typ 164 | 475 | 215179 |
-| lazyslope trim_range | 3 | fast_hot 185, slow_cold 180, typ 182 | 547 | 235550 |
-| lazyslope trim_search | 15 | fast_hot 164, slow_cold 151, typ 161 | 2381 | 1007244 |
-| stress stress | 1 | fast_hot 174 | 174 | 46419 |
-| vtc_core core | 3 | fast_hot 90, slow_cold 96, typ 99 | 285 |  |
-| all | | | 12019 | 4603882 and 3 runs that logged no count |
+| fault c2_y_side model_blocks | 1 | typ 730 | 730 | 245409 |
+| fault trim_msb_half trim_range | 3 | fast_hot 428, slow_cold 401, typ 422 | 1251 | 233363 |
+| lazyslope convert500_r1 | 1 | typ 1092 | 1092 | 210368 |
+| lazyslope convert500_r2 | 1 | typ 1069 | 1069 | 207035 |
+| lazyslope convert_r1 | 3 | fast_hot 1593, slow_cold 1642, typ 1627 | 4862 | 854111 |
+| lazyslope convert_r2 | 3 | fast_hot 1484, slow_cold 1644, typ 1570 | 4698 | 837666 |
+| lazyslope model_blocks | 1 | typ 772 | 772 | 250197 |
+| lazyslope offset | 30 | typ 77 | 2312 | 396097 |
+| lazyslope startup | 3 | fast_hot 446, slow_cold 405, typ 428 | 1279 | 222922 |
+| lazyslope trim_range | 3 | fast_hot 443, slow_cold 434, typ 451 | 1328 | 233040 |
+| lazyslope trim_search | 15 | fast_hot 424, slow_cold 433, typ 437 | 6470 | 1026959 |
+| stress stress | 1 | fast_hot 334 | 334 | 47938 |
+| vtc_core core | 3 | fast_hot 185, slow_cold 189, typ 187 | 562 |  |
+| all | | | 26760 | 4765105 and 3 runs that logged no count |
 
 ## 6. Open items
 
 Every row missed on the extracted core is listed with its figure in
-`signoff/pending`, which CI prints, and so is every part not built. The
-gain rows are met at the three corners with the steering cell, and the
-untrimmed offset at the codes in use. trim_step at slow_cold reads 5.13 ps
-against 5 and is listed, and so is the range ratio, which spreads about 3%
-over the corners. The crossings, the gain at every code and the model bench
-were not rerun on the steering cell. The model bench agreed with the
-transistors within 3 dB on the previous charging path, and it runs outside
-CI for its CPU time. The third review's findings on the output edge, the
-start from zero, power and CI's size are open and listed.
+`signoff/pending`, which CI prints, and so is every part not built. Every
+row of the specification is met at the three corners on the extracted core
+except the model rows, which `make model` judges outside CI and which were
+not rerun on the steering cell, and the stretch row thd_500_r2. At the
+crossings gain_r2 misses at slow_hot. The range ratio, which spreads about 3% over the corners, is
+listed, and so are the third review's findings on the output edge, the
+start from zero, power and CI's size.
 
 The datasheet is `doc/datasheet.rst`. Its tables and the results table
 above are written by `make results` from one sign-off run, and its plots by
