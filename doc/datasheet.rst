@@ -292,7 +292,9 @@ in the results table of the README.
 -------------
 
 ``make crossings`` runs trim_range, startup, convert_r1 and convert_r2 on
-the extracted core at the seven crossing corners of ``runs/crossings.toml``:
+the extracted core at the seven crossing corners of ``runs/crossings.toml``
+(run on the circuits of commit b7639d0, as are ``make gains`` and ``make
+power`` in sections 6, 8 and 9):
 slow_hot (ss, 1.08 V, 85 C, wcs), fast_cold_low (ff, 1.08 V, -40 C, bcs),
 fast_hot_low (ff, 1.08 V, 85 C, bcs), typ_wcs_high (tt, 1.32 V, 27 C, wcs),
 typ_bcs_low (tt, 1.08 V, 27 C, bcs), slow_cold_bcs (ss, 1.08 V, -40 C, bcs)
@@ -303,12 +305,14 @@ against the transistors.
 
 Both ranges convert 64 of 64 full-scale samples at every crossing, and
 every THD, trim and crossing-margin row holds there. gain_r2 misses at
-slow_hot, 605.3 ps/V against 608 (listed). The search's two-level trials
-read code 110 at 624.0 ps/V and code 101 at 662.4, so it picked 110, whose
-nine-level staircase reads 3.0% lower than its trial, with the gain of its
-upper half 3.75% below that of its lower half. The cause of that bend is
-not isolated. gain_r1 at slow_hot, 304.7 ps/V, is met by 0.7 ps/V. The
-power rows are stated at typ; at 1.32 V the converter draws up to 3.2 mW.
+slow_hot, 605.3 ps/V against 608 (listed). At slow_hot the first level of
+each staircase, which follows a full-scale step, lies beyond the line of
+the other eight: by 6.8 ps (5.1%) in range 2, where the eight step at
+597 ps/V, and by 3.3 ps (2.4%) in range 1. The search's two-level trials
+also follow a full-scale step, so they read code 110 at 624.0 ps/V and
+code 101 at 662.4, and the search picked 110. The cause is not isolated.
+gain_r1 at slow_hot, 304.7 ps/V, is met by 0.7 ps/V. The power rows are
+stated at typ; at 1.32 V the converter draws up to 3.2 mW.
 
 6. Gain and range
 =================
@@ -383,6 +387,9 @@ does not settle on code 000 in range 2.
 
 .. include:: tables/gain_codes.rst
 
+.. image:: gain_codes.png
+   :alt: gain against coarse code at the three corners, both ranges
+
 7. Delay trim
 =============
 
@@ -430,10 +437,11 @@ of convert_r1 picks at each corner.
 The planned column holds the times of the timing plan at typ and its
 limits over the corners. PH2 and PH1 come later than the plan, by the
 delayed end of PH2. The fall of S, which the sensing chain gives when X
-crosses its threshold, comes well before PH2 falls in both ranges, at the
-sign-off corners and at the crossings (rows crossing_margin_r1 and
-crossing_margin_r2, sections 5.1 and 5.3). The output edge follows S
-through the delay trim and the output buffer, about 250 ps later, so the
+crosses its threshold, comes at least 262 ps before PH2 falls in both
+ranges at the sign-off corners and at least 112 ps at the crossings
+(range 2 at slow_cold_bcs; rows crossing_margin_r1 and crossing_margin_r2,
+sections 5.1 and 5.3). The output edge follows S through the delay trim
+and the output buffer, 360 to 450 ps later over the three corners, so the
 latest output edge of the power bench's range-1 record comes 87 ps before
 PH2 falls at typ, 58 ps before it at fast_hot and 85 ps after it at
 slow_cold, short of the plan's 250 ps (listed). An output edge after PH2

@@ -647,9 +647,11 @@ named in a row.
    * - gain_r2 at the slow_hot crossing reads 605.3 ps/V against 608 at
        code 110 (make crossings). The circuits before the late end of PH2
        picked 101 there and read 652.8 ps/V (scratch run).
-     - The two-level trials read 110 at 624.0 ps/V, but its nine-level
-       staircase bends: the upper half's gain is 3.75% below the lower
-       half's. The cause of the bend is not isolated.
+     - At slow_hot the staircase's first level, which follows a
+       full-scale step, lies 6.8 ps (5.1%) beyond the line of the other
+       eight, which step at 597 ps/V. The two-level trials also follow a
+       full-scale step, read 110 at 624.0 ps/V, and the search kept it.
+       The cause is not isolated.
      - Open (listed).
 
 9. Rows still open
@@ -662,8 +664,8 @@ named in a row.
    * - Failure
      - Cause
      - Fix
-   * - The range ratio at one code spans 1.985 to 2.030 on the extracted
-       core (clean-clone CI run of 214a3b9).
+   * - The range ratio at one code spans 1.978 to 2.032 on the extracted
+       core (clean-clone CI run of b7639d0).
      - Not found. The spread over the corners is larger than a C2 trim can
        centre within 1%.
      - Open (listed).

@@ -202,14 +202,18 @@ def plot_gains(arguments):
     table, _ = results_table.gain_codes(arguments.gains)
     figure, axes = pyplot.subplots(1, 2, figsize=(SIZE[0], 2.8))
     for index, (rank, target) in enumerate(((1, 320), (2, 640))):
+        # A code whose staircase lost an output edge has no gain (None) and
+        # is left out of its line.
         for corner in CORNERS:
-            codes = [code for code in range(8) if (code, rank, corner) in table]
+            codes = [code for code in range(8) if table.get((code, rank, corner)) is not None]
             axes[index].plot(codes, [table[code, rank, corner] for code in codes], ".-", color=COLOURS[corner],
                              linewidth=0.8, markersize=3, label=corner)
         for edge in (0.95, 1.05):
             axes[index].axhline(target * edge, color="0.6", linewidth=0.8, linestyle="--")
         axes[index].set_xlabel("Gain code")
-        axes[index].set_title(f"range {rank}", fontsize=9)
+        lost = sorted({code for (code, line, _), value in table.items() if line == rank and value is None})
+        axes[index].set_title(f"range {rank}" + (", edges lost at " + ", ".join(f"{code:03b}" for code in lost)
+                                                 if lost else ""), fontsize=9)
     axes[0].set_ylabel("Gain, ps/V")
     axes[0].legend(fontsize=6)
     save(figure, arguments.doc / "gain_codes.png", [arguments.gains])

@@ -47,7 +47,7 @@ corner.
 ## 2. Results
 
 The table below gives every row of the specification at each corner on the
-extracted core, from the clean-clone CI run of commit 1644d34
+extracted core, from the clean-clone CI run of commit b7639d0
 (`signoff run signoff/lazyslope.toml`, 2026-12-23, 8 cores), followed by
 the project's own rows of `signoff/lazyslope.toml`. It was printed by
 `tools/results_table.py` from that run's `spec/values.csv` and
@@ -60,28 +60,33 @@ and 100, 110 and 010 in range 2 at typ, slow_cold and fast_hot.
 |---|---|---|---|---|---|
 | function_typ | at least 64 cycles | 64 |  |  | met |
 | function | at least 64 cycles | 64 | 64 | 64 | met |
-| thd_r1 | at most -45 dB | -60.446 | -56.211 | -63.375 | met |
-| thd_r2 | at most -45 dB | -47.931 | -58.062 | -70.886 | met |
-| gain_r1 | at least 304, at most 336 ps/V | 307.155 | 328.033 | 306.683 | met |
-| gain_r2 | at least 608, at most 672 ps/V | 626.975 | 616.546 | 621.142 | met |
-| offset_untrimmed | at least -40, at most 40 ps | -35.5 to 38.2 (mean and 3 sigma, 30 samples) |  |  | met |
-| offset_trimmed | at least -4, at most 4 ps | -1.42 to 1.388 (5 samples) | -2.257 to 1.676 (5 samples) | -1.735 to 1.302 (5 samples) | met |
-| trim_low | at most -45 ps | -56.099 | -69.335 | -51.998 | met |
-| trim_high | at least 45 ps | 60.891 | 74.79 | 56.116 | met |
-| trim_step | at most 5 ps | 3.895 | 5.127 | 3.598 | missed |
+| thd_r1 | at most -45 dB | -62.27 | -57.458 | -65.747 | met |
+| thd_r2 | at most -45 dB | -64.388 | -66.811 | -69.959 | met |
+| gain_r1 | at least 304, at most 336 ps/V | 308.183 | 329.282 | 306.859 | met |
+| gain_r2 | at least 608, at most 672 ps/V | 615.265 | 616.84 | 622.081 | met |
+| offset_untrimmed | at least -40, at most 40 ps | -37.1 to 37.4 (mean and 3 sigma, 30 samples) |  |  | met |
+| offset_trimmed | at least -4, at most 4 ps | -1.791 to 1.413 (5 samples) | -1.987 to 2.413 (5 samples) | -1.304 to 1.686 (5 samples) | met |
+| trim_low | at most -45 ps | -56.093 | -68.955 | -52.05 | met |
+| trim_high | at least 45 ps | 61.032 | 75.305 | 56.37 | met |
+| trim_step | at most 5 ps | 3.897 | 4.769 | 3.605 | met |
 | bootstrap_settle | at most 10 cycles | 3 | 4 | 3 | met |
-| power_r1 | at most 2.5 mW | 2.3919 |  |  | met |
-| power_r2 | at most 2.5 mW | 2.4048 |  |  | met |
+| power_r1 | at most 2.5 mW | 2.4256 |  |  | met |
+| power_r2 | at most 2.5 mW | 2.4462 |  |  | met |
 | model_thd_r1 | at least -3, at most 3 dB | pending |  |  | pending |
 | model_thd_r2 | at least -3, at most 3 dB | pending |  |  | pending |
 | model_sndr | at least 40 dB | pending |  |  | stretch, pending |
-| thd_500_r1 | at most -45 dB | -39.404 |  |  | stretch, not met |
-| thd_500_r2 | at most -45 dB | pending |  |  | stretch, pending |
+| thd_500_r1 | at most -45 dB | -59.579 |  |  | stretch, met |
+| thd_500_r2 | at most -45 dB | -41.878 |  |  | stretch, not met |
+| function_r2 | at least 64 cycles | 64 | 64 | 64 | met |
+| crossing_margin_r1 | at least 100 ps | 456.6 | 362.2 | 420.7 | met |
+| crossing_margin_r2 | at least 100 ps | 313.3 | 310.2 | 262.3 | met |
+| model_gain_r1 | at least 304, at most 336 ps/V | 327.271 |  |  | met |
 
 The THD record is 64 coherent samples of 193.75 MHz at full scale. Rows
 marked pending stand in `signoff/pending` with their figures. The model
 rows are judged by `make model` outside CI (section 6), and the 500 MS/s
-rows are stretch rows, run at typ only. function_r2 counts the
+rows are stretch rows, run at typ only, of which thd_500_r2 is not met
+(listed). function_r2 counts the
 conversions of the range-2 record, and crossing_margin_r1 and
 crossing_margin_r2 give the time from the latest fall of S in either half
 to the fall of PH2, which stops the ramp, over the same record.
@@ -110,16 +115,19 @@ fast_hot on the extracted core (470 devices), under the 1.6 V limit.
 ### 2.1 Crossings
 
 `make crossings` runs the trim range, start-up and both convert benches on
-the extracted core at the seven crossing corners of `runs/crossings.toml`:
+the extracted core at the seven crossing corners of `runs/crossings.toml`
+(run on the circuits of commit b7639d0, 2026-12-23, like `make gains` and
+`make power` below and in the datasheet):
 the supply paired with the other passive corner, the ends of the
 temperature range at one supply, and the passives set against the
 transistors (ss, 1.08 V, -40 C with bcs passives, and ff, 1.32 V, 85 C with
 wcs). The datasheet's section 5.3 gives every figure. Both ranges convert
 64 of 64 full-scale samples at every crossing, and the THD, trim and
 crossing-margin rows hold there. gain_r2 misses at slow_hot (ss, 1.08 V,
-85 C, wcs), 605.3 ps/V against 608 (listed): the search picked code 110
-from its two-level trials, and the nine-level staircase of the row bends
-there, its upper half's gain 3.75% below its lower half's.
+85 C, wcs), 605.3 ps/V against 608 (listed): there a sample that follows
+a full-scale step reads 2 to 5% beyond the line of the others, so the
+search's two-level trials, which step across full scale, read high and
+picked code 110.
 
 `make gains` gives the gain of a nine-level staircase at every code at
 typ, slow_cold and fast_hot (datasheet, section 6). In range 1 every code
@@ -199,39 +207,40 @@ The design-review runs are make targets outside CI, recorded in
 
 ## 5. Bench run time
 
-The clean-clone CI run of commit 1644d34 took 71.6 minutes on 8 cores and
-442 CPU minutes (the `time` line that `.ci/run` prints), with nothing else
-running until its last 11 minutes, when the crossing runs started beside
-the planted faults. On 2 cores of this machine it would take about 220
-minutes, past the 120 that a CI run may take (listed). The same runs took 188 CPU minutes for 4.60
-million Newton iterations on the machine of an earlier release, so a
-Newton iteration cost about 2.3 times as much here. `.ci/run` ends with
-the table below, printed by `tools/bench_times.py --run` from the run
-folders of the sign-off runs, the stress check and the planted faults. The
-seconds are each run folder's span, which on one ngspice thread stand for
-its CPU seconds less the contention of 8 runs at once, and the Newton
-iterations are those that ngspice logged, which do not follow the machine.
-The core bench's deck prints no count. All of CI came to 4.77 million
-Newton iterations, against the 3.0 million of the plan's budget (listed).
-The model bench with its transistor records (`make model`, about 0.95
-million iterations on the previous charging path) is not in CI.
+The clean-clone CI run of commit b7639d0 took 30.6 minutes on 8 cores and
+188.5 CPU minutes (the `time` line that `.ci/run` prints), with nothing
+else running. On 2 cores that is at least 94 minutes, and on a machine 1.7
+times slower about 160, past the 120 that a CI run may take (listed). The
+clean-clone CI run of 1644d34, whose benches were the same but for the
+output buffer, took 442 CPU minutes on the machine of that session, so
+the CPU minutes of one run move by more than 2 to 1 between machines.
+`.ci/run` ends with the table below, printed by `tools/bench_times.py
+--run` from the run folders of the sign-off runs, the stress check and the
+planted faults. The seconds are each run folder's span, which on one
+ngspice thread stand for its CPU seconds less the contention of 8 runs at
+once, and the Newton iterations are those that ngspice logged, which do
+not follow the machine. The core bench's deck prints no count. All of CI
+came to 4.77 million Newton iterations, against the 3.0 million of the
+plan's budget (listed). The model bench with its transistor records
+(`make model`, about 0.95 million iterations on the previous charging
+path) is not in CI.
 
 | Bench | Runs | Mean seconds a run, by corner | Seconds in all | Newton iterations in all |
 |---|---|---|---|---|
-| fault c2_y_side model_blocks | 1 | typ 730 | 730 | 245409 |
-| fault trim_msb_half trim_range | 3 | fast_hot 428, slow_cold 401, typ 422 | 1251 | 233363 |
-| lazyslope convert500_r1 | 1 | typ 1092 | 1092 | 210368 |
-| lazyslope convert500_r2 | 1 | typ 1069 | 1069 | 207035 |
-| lazyslope convert_r1 | 3 | fast_hot 1593, slow_cold 1642, typ 1627 | 4862 | 854111 |
-| lazyslope convert_r2 | 3 | fast_hot 1484, slow_cold 1644, typ 1570 | 4698 | 837666 |
-| lazyslope model_blocks | 1 | typ 772 | 772 | 250197 |
-| lazyslope offset | 30 | typ 77 | 2312 | 396097 |
-| lazyslope startup | 3 | fast_hot 446, slow_cold 405, typ 428 | 1279 | 222922 |
-| lazyslope trim_range | 3 | fast_hot 443, slow_cold 434, typ 451 | 1328 | 233040 |
-| lazyslope trim_search | 15 | fast_hot 424, slow_cold 433, typ 437 | 6470 | 1026959 |
-| stress stress | 1 | fast_hot 334 | 334 | 47938 |
-| vtc_core core | 3 | fast_hot 185, slow_cold 189, typ 187 | 562 |  |
-| all | | | 26760 | 4765105 and 3 runs that logged no count |
+| fault c2_y_side model_blocks | 1 | typ 330 | 330 | 245350 |
+| fault trim_msb_half trim_range | 3 | fast_hot 175, slow_cold 161, typ 168 | 504 | 233493 |
+| lazyslope convert500_r1 | 1 | typ 463 | 463 | 210938 |
+| lazyslope convert500_r2 | 1 | typ 455 | 455 | 208323 |
+| lazyslope convert_r1 | 3 | fast_hot 689, slow_cold 694, typ 680 | 2063 | 856338 |
+| lazyslope convert_r2 | 3 | fast_hot 650, slow_cold 693, typ 676 | 2019 | 841433 |
+| lazyslope model_blocks | 1 | typ 334 | 334 | 248314 |
+| lazyslope offset | 30 | typ 33 | 1004 | 398945 |
+| lazyslope startup | 3 | fast_hot 185, slow_cold 171, typ 181 | 538 | 221466 |
+| lazyslope trim_range | 3 | fast_hot 195, slow_cold 173, typ 187 | 555 | 233050 |
+| lazyslope trim_search | 15 | fast_hot 177, slow_cold 178, typ 177 | 2662 | 1023718 |
+| stress stress | 1 | fast_hot 159 | 159 | 48141 |
+| vtc_core core | 3 | fast_hot 94, slow_cold 71, typ 81 | 246 |  |
+| all | | | 11332 | 4769509 and 3 runs that logged no count |
 
 ## 6. Open items
 
