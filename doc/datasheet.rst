@@ -310,7 +310,10 @@ each staircase, which follows a full-scale step, lies beyond the line of
 the other eight: by 6.8 ps (5.1%) in range 2, where the eight step at
 597 ps/V, and by 3.3 ps (2.4%) in range 1. The search's two-level trials
 also follow a full-scale step, so they read code 110 at 624.0 ps/V and
-code 101 at 662.4, and the search picked 110. The cause is not isolated.
+code 101 at 662.4, and the search picked 110. The fall of S already
+carries that memory, and the held value on X hardly does, so it lies in
+the ramp or the sensing inverter of the core; the block that holds it is
+not isolated.
 gain_r1 at slow_hot, 304.7 ps/V, is met by 0.7 ps/V. The power rows are
 stated at typ; at 1.32 V the converter draws up to 3.2 mW.
 

@@ -651,7 +651,9 @@ named in a row.
        full-scale step, lies 6.8 ps (5.1%) beyond the line of the other
        eight, which step at 597 ps/V. The two-level trials also follow a
        full-scale step, read 110 at 624.0 ps/V, and the search kept it.
-       The cause is not isolated.
+       S carries that memory and the held value on X hardly does
+       (model_blocks at slow_hot), so it lies in the ramp or the sensing
+       inverter; the block is not isolated.
      - Open (listed).
 
 9. Rows still open
