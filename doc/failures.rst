@@ -589,7 +589,9 @@ named in a row.
      - The sensing inverter keeps its gate areas at 0.25 um of length, the
        output pull-down is 1 um (the output falls 460 ps after PH1 rises
        at slow_cold), and PH2 ends on a delayed clock, 300 ps later at
-       slow_cold. S then falls 178 ps before PH2 at that crossing.
+       slow_cold. S then falls 178 ps before PH2 at that crossing in the
+       core bench, and 112 ps before it in the whole converter (make
+       crossings).
    * - In the crossing run of the previous circuits (crossings_base), the
        range-2 search at slow_cold_bcs found no edge at codes 010 and 011
        and ended at code 100 with 558 ps/V.
@@ -637,9 +639,10 @@ named in a row.
        fast_hot (make gains), and in the core bench at fast_hot_wcs and
        typ_wcs_high, although S falls 17 to 163 ps before PH2 at the fast
        corners.
-     - The trim and the buffer take about 250 ps after S, and the trim
-       node is reset soon after PH1 rises, 64 ps after PH2 falls at
-       fast_hot. The late clock follows the MOS corner and adds only
+     - The trim and the buffer take about 250 ps after S in that core
+       bench (360 to 450 ps at the searched codes in the whole converter),
+       and the trim node is reset soon after PH1 rises, 64 ps after PH2
+       falls at fast_hot. The late clock follows the MOS corner and adds only
        140 ps there.
      - Open (the forced edge is not built). The search does not settle on
        code 000 in range 2, and the gain-code table names the codes that
