@@ -80,5 +80,6 @@ tran 5p 58n
 set wr_singlescale
 set wr_vecnames
 wrdata core.txt v(s) v(ph2)
+rusage all
 .endc
 .end

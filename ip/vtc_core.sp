@@ -18,7 +18,7 @@ XS2   VDD  VSS  a   y  PH2  PH2B  bootswitch
 XC2   VDD  VSS  x   y  RANGE  PH1  c2bank
 * reset in PH1
 XMRX  x    PH1  VSS  VSS  sg13_lv_nmos  w=4u    l=0.13u  $ clears X in 0.1 ns, so that S and the outputs reset before the period ends at slow_cold
-XMRY  y    PH1  VSS  VSS  sg13_lv_nmos  w=1u    l=0.13u  $ clears Y from 1.1 V in 0.2 ns
+XMRY  y    PH1  VSS  VSS  sg13_lv_nmos  w=2u    l=0.13u  $ 1u left the last sample in the next dt, 6 ps after a full-scale step at slow_hot; 0.2 ps at 2u
 
 * ramp and sensing
 XSRC  VDD  VSS  x   VB  VC  enb  sy  GAIN2  GAIN1  GAIN0  csource

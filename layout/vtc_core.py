@@ -46,7 +46,7 @@ CORE = {
     "mz":    ("nmos",  0.5,   0.13, 1,  "inner", "PH1",   "VSS",   "VSS"),
     # X and Y resets
     "mrx":   ("nmos",  4.0,   0.13, 1,  "x",     "PH1",   "VSS",   "VSS"),
-    "mry":   ("nmos",  1.0,   0.13, 1,  "y",     "PH1",   "VSS",   "VSS"),
+    "mry":   ("nmos",  2.0,   0.13, 1,  "y",     "PH1",   "VSS",   "VSS"),
     # local PH2 and enable NAND
     "mlp":   ("pmos",  3.0,   0.13, 1,  "ph2l",  "PH2B",  "VDD",   "VDD"),
     "mln":   ("nmos",  1.0,   0.13, 1,  "ph2l",  "PH2B",  "VSS",   "VSS"),
