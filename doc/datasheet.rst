@@ -293,7 +293,7 @@ in the results table of the README.
 
 ``make crossings`` runs trim_range, startup, convert_r1 and convert_r2 on
 the extracted core at the seven crossing corners of ``runs/crossings.toml``
-(run on the circuits of commit b7639d0, as are ``make gains`` and ``make
+(run on the circuits of commit fa4d1a7, as are ``make gains`` and ``make
 power`` in sections 6, 8 and 9):
 slow_hot (ss, 1.08 V, 85 C, wcs), fast_cold_low (ff, 1.08 V, -40 C, bcs),
 fast_hot_low (ff, 1.08 V, 85 C, bcs), typ_wcs_high (tt, 1.32 V, 27 C, wcs),
@@ -304,18 +304,13 @@ against the transistors.
 .. include:: tables/crossings.rst
 
 Both ranges convert 64 of 64 full-scale samples at every crossing, and
-every THD, trim and crossing-margin row holds there. gain_r2 misses at
-slow_hot, 605.3 ps/V against 608 (listed). At slow_hot the first level of
-each staircase, which follows a full-scale step, lies beyond the line of
-the other eight: by 6.8 ps (5.1%) in range 2, where the eight step at
-597 ps/V, and by 3.3 ps (2.4%) in range 1. The search's two-level trials
-also follow a full-scale step, so they read code 110 at 624.0 ps/V and
-code 101 at 662.4, and the search picked 110. The fall of S already
-carries that memory, and the held value on X hardly does, so it lies in
-the ramp or the sensing inverter of the core; the block that holds it is
-not isolated.
-gain_r1 at slow_hot, 304.7 ps/V, is met by 0.7 ps/V. The power rows are
-stated at typ; at 1.32 V the converter draws up to 3.2 mW.
+every THD, gain, trim and crossing-margin row holds there. The tightest
+are gain_r1 at fast_hot_low, 307.6 ps/V against 304, and
+crossing_margin_r2 at slow_cold_bcs, 109.4 ps against 100. At slow_hot,
+where PH1 lasts 0.76 ns, the reset of Y leaves 0.2 ps of the last sample
+in dt after a full-scale step (a scratch bench, failure notes, section 8),
+so the search's two-level trials read the gain of the staircase. The power
+rows are stated at typ; at 1.32 V the converter draws up to 3.2 mW.
 
 6. Gain and range
 =================
@@ -383,7 +378,7 @@ picks. In range 2 codes 001 to 111 convert the whole range at the three
 corners, and code 000 loses output edges at all three: its ramp ends so
 late that the trim node is reset before the output edge leaves the buffer
 (failure notes, section 8). At fast_hot the search picks 010 in range 2,
-and the only converting code on its high-gain side is 001, at 674.5 ps/V,
+and the only converting code on its high-gain side is 001, at 673.5 ps/V,
 just above the 672 ps/V of the window. The search counts a code that
 loses an edge as one of infinite gain and goes on to more current, so it
 does not settle on code 000 in range 2.
@@ -440,20 +435,20 @@ of convert_r1 picks at each corner.
 The planned column holds the times of the timing plan at typ and its
 limits over the corners. PH2 and PH1 come later than the plan, by the
 delayed end of PH2. The fall of S, which the sensing chain gives when X
-crosses its threshold, comes at least 262 ps before PH2 falls in both
-ranges at the sign-off corners and at least 112 ps at the crossings
+crosses its threshold, comes at least 260 ps before PH2 falls in both
+ranges at the sign-off corners and at least 109 ps at the crossings
 (range 2 at slow_cold_bcs; rows crossing_margin_r1 and crossing_margin_r2,
 sections 5.1 and 5.3). The output edge follows S through the delay trim
 and the output buffer, 360 to 450 ps later over the three corners, so the
 latest output edge of the power bench's range-1 record comes 87 ps before
-PH2 falls at typ, 58 ps before it at fast_hot and 85 ps after it at
+PH2 falls at typ, 57 ps before it at fast_hot and 85 ps after it at
 slow_cold, short of the plan's 250 ps (listed). An output edge after PH2
 has fallen still counts as a conversion: the ramp has crossed before the
 source turned off, the trim and the buffer finish the edge before PH1 rises
 and resets them, and a conversion asks only that each output rises once
 and falls again within its period.
 
-The smallest output pulse is 325 ps, at fast_hot, against the plan's
+The smallest output pulse is 324 ps, at fast_hot, against the plan's
 300 ps, and at slow_cold the output falls 139 ps before the period ends.
 The S1 gate falls slower than planned at every corner (listed). The
 settling of the charge sharing is not measured by this testbench. The
@@ -531,7 +526,7 @@ capacitance only and goes back into every bench of the converter.
 
 Every row missed on the extracted core and every part not built stands in
 the pending list with its figure, and CI prints it. In this release these
-are the range ratio, gain_r2 at the slow_hot crossing, the model bench's
+are the range ratio, the model bench's
 rows (run outside CI, not repeated on the steering cell), the latest
 output edge against the plan's 250 ps, the forced edge for a sample beyond
 the ramp's reach (without which range 2 at code 000 loses edges), the start

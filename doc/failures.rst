@@ -315,7 +315,10 @@ Block benches named here were scratch decks, not kept in the project.
        the bounded part of each cycle is where the iterations go.
      - Not kept.
    * - Free steps in the trim search's gain slots saved 1.5% of its Newton
-       iterations (run lead/ts_free), and free steps in both start-up runs
+       iterations (run lead/ts_free), 4.7% with the two-level trials on
+       fa4d1a7's circuits (scratch runs, five mismatch samples at typ), where
+       they also moved the pick from code 011 to 100 in four samples of
+       range 1 and three of range 2; free steps in both start-up runs
        saved 12% but moved a bootstrap reading by 1.6 mV at fast_hot (run
        lead/su_free).
      - Truncation already sets the step in both.
@@ -647,17 +650,24 @@ named in a row.
      - Open (the forced edge is not built). The search does not settle on
        code 000 in range 2, and the gain-code table names the codes that
        lose edges.
-   * - gain_r2 at the slow_hot crossing reads 605.3 ps/V against 608 at
-       code 110 (make crossings). The circuits before the late end of PH2
-       picked 101 there and read 652.8 ps/V (scratch run).
-     - At slow_hot the staircase's first level, which follows a
-       full-scale step, lies 6.8 ps (5.1%) beyond the line of the other
-       eight, which step at 597 ps/V. The two-level trials also follow a
-       full-scale step, read 110 at 624.0 ps/V, and the search kept it.
-       S carries that memory and the held value on X hardly does
-       (model_blocks at slow_hot), so it lies in the ramp or the sensing
-       inverter; the block is not isolated.
-     - Open (listed).
+   * - gain_r2 at the slow_hot crossing read 605.3 ps/V against 608 at
+       code 110 (make crossings on b7639d0). The circuits before the late
+       end of PH2 picked 101 there and read 652.8 ps/V (scratch run).
+     - A sample read dt 6 ps beyond its settled value after a full-scale
+       step at slow_hot (scratch bench on the extracted core, code 110),
+       so the two-level trials, which step across full scale, read high.
+       PH1 lasts only 0.76 ns there, and the 1 um Y reset left about
+       2.6 mV of the last sample on Y when PH1 fell, which C2 carried to X
+       as 1.6 mV at the start of the ramp. The bias lines and the held
+       value on C1 did not move with the last sample. An earlier reading
+       of model_blocks had placed the memory in the ramp or the sensing
+       inverter; it lies in the reset of Y.
+     - XMRY at 2 um: 0.2 ps after a full-scale step at slow_hot and
+       -0.4 ps at slow_cold (same bench). make crossings on fa4d1a7: range
+       2 picks 101 at slow_hot and reads 646.9 ps/V, and every row of the
+       crossing run but the typ-only power rows holds at the seven
+       crossings. X and Y start about 7 mV lower (schematic, slow_hot),
+       from the larger kick of PH1's fall.
 
 9. Rows still open
 ==================
@@ -669,8 +679,8 @@ named in a row.
    * - Failure
      - Cause
      - Fix
-   * - The range ratio at one code spans 1.978 to 2.032 on the extracted
-       core (clean-clone CI run of b7639d0).
+   * - The range ratio at one code spans 1.986 to 2.032 on the extracted
+       core (clean-clone CI run of fa4d1a7).
      - Not found. The spread over the corners is larger than a C2 trim can
        centre within 1%.
      - Open (listed).

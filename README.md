@@ -47,40 +47,40 @@ corner.
 ## 2. Results
 
 The table below gives every row of the specification at each corner on the
-extracted core, from the clean-clone CI run of commit b7639d0
+extracted core, from the clean-clone CI run of commit fa4d1a7
 (`signoff run signoff/lazyslope.toml`, 2026-12-23, 8 cores), followed by
 the project's own rows of `signoff/lazyslope.toml`. It was printed by
 `tools/results_table.py` from that run's `spec/values.csv` and
 `report.json`. Gains are taken after the coarse search, and untrimmed
 offsets at gain code 011 in range 1, whose typ gain lies between 011 and
-100, and at 100 in range 2. The search picked 100, 101 and 010 in range 1
-and 100, 110 and 010 in range 2 at typ, slow_cold and fast_hot.
+100, and at 100 in range 2. The search picked 100, 101 and 010 in each range
+at typ, slow_cold and fast_hot.
 
 | Row | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | function_typ | at least 64 cycles | 64 |  |  | met |
 | function | at least 64 cycles | 64 | 64 | 64 | met |
-| thd_r1 | at most -45 dB | -62.27 | -57.458 | -65.747 | met |
-| thd_r2 | at most -45 dB | -64.388 | -66.811 | -69.959 | met |
-| gain_r1 | at least 304, at most 336 ps/V | 308.183 | 329.282 | 306.859 | met |
-| gain_r2 | at least 608, at most 672 ps/V | 615.265 | 616.84 | 622.081 | met |
-| offset_untrimmed | at least -40, at most 40 ps | -37.1 to 37.4 (mean and 3 sigma, 30 samples) |  |  | met |
-| offset_trimmed | at least -4, at most 4 ps | -1.791 to 1.413 (5 samples) | -1.987 to 2.413 (5 samples) | -1.304 to 1.686 (5 samples) | met |
-| trim_low | at most -45 ps | -56.093 | -68.955 | -52.05 | met |
-| trim_high | at least 45 ps | 61.032 | 75.305 | 56.37 | met |
-| trim_step | at most 5 ps | 3.897 | 4.769 | 3.605 | met |
+| thd_r1 | at most -45 dB | -62.248 | -57.659 | -65.917 | met |
+| thd_r2 | at most -45 dB | -64.143 | -65.162 | -70.519 | met |
+| gain_r1 | at least 304, at most 336 ps/V | 307.744 | 329.745 | 306.304 | met |
+| gain_r2 | at least 608, at most 672 ps/V | 614.616 | 655.488 | 621.062 | met |
+| offset_untrimmed | at least -40, at most 40 ps | -36.2 to 36.0 (mean and 3 sigma, 30 samples) |  |  | met |
+| offset_trimmed | at least -4, at most 4 ps | -1.83 to 1.419 (5 samples) | 0.332 to 2.13 (5 samples) | -1.662 to 0.911 (5 samples) | met |
+| trim_low | at most -45 ps | -56.066 | -68.963 | -52.032 | met |
+| trim_high | at least 45 ps | 61.027 | 75.326 | 56.333 | met |
+| trim_step | at most 5 ps | 3.911 | 4.77 | 3.592 | met |
 | bootstrap_settle | at most 10 cycles | 3 | 4 | 3 | met |
-| power_r1 | at most 2.5 mW | 2.4256 |  |  | met |
-| power_r2 | at most 2.5 mW | 2.4462 |  |  | met |
+| power_r1 | at most 2.5 mW | 2.4269 |  |  | met |
+| power_r2 | at most 2.5 mW | 2.4475 |  |  | met |
 | model_thd_r1 | at least -3, at most 3 dB | pending |  |  | pending |
 | model_thd_r2 | at least -3, at most 3 dB | pending |  |  | pending |
 | model_sndr | at least 40 dB | pending |  |  | stretch, pending |
-| thd_500_r1 | at most -45 dB | -59.579 |  |  | stretch, met |
-| thd_500_r2 | at most -45 dB | -41.878 |  |  | stretch, not met |
+| thd_500_r1 | at most -45 dB | -59.652 |  |  | stretch, met |
+| thd_500_r2 | at most -45 dB | -40.461 |  |  | stretch, not met |
 | function_r2 | at least 64 cycles | 64 | 64 | 64 | met |
-| crossing_margin_r1 | at least 100 ps | 456.6 | 362.2 | 420.7 | met |
-| crossing_margin_r2 | at least 100 ps | 313.3 | 310.2 | 262.3 | met |
-| model_gain_r1 | at least 304, at most 336 ps/V | 327.271 |  |  | met |
+| crossing_margin_r1 | at least 100 ps | 456.1 | 362 | 419.7 | met |
+| crossing_margin_r2 | at least 100 ps | 311.7 | 262.6 | 260.3 | met |
+| model_gain_r1 | at least 304, at most 336 ps/V | 326.152 |  |  | met |
 
 The THD record is 64 coherent samples of 193.75 MHz at full scale. Rows
 marked pending stand in `signoff/pending` with their figures. The model
@@ -116,25 +116,21 @@ fast_hot on the extracted core (470 devices), under the 1.6 V limit.
 
 `make crossings` runs the trim range, start-up and both convert benches on
 the extracted core at the seven crossing corners of `runs/crossings.toml`
-(run on the circuits of commit b7639d0, 2026-12-23, like `make gains` and
+(run on the circuits of commit fa4d1a7, 2026-12-23, like `make gains` and
 `make power` below and in the datasheet):
 the supply paired with the other passive corner, the ends of the
 temperature range at one supply, and the passives set against the
 transistors (ss, 1.08 V, -40 C with bcs passives, and ff, 1.32 V, 85 C with
 wcs). The datasheet's section 5.3 gives every figure. Both ranges convert
-64 of 64 full-scale samples at every crossing, and the THD, trim and
-crossing-margin rows hold there. gain_r2 misses at slow_hot (ss, 1.08 V,
-85 C, wcs), 605.3 ps/V against 608 (listed): there a sample that follows
-a full-scale step reads 2 to 5% beyond the line of the others, so the
-search's two-level trials, which step across full scale, read high and
-picked code 110.
+64 of 64 full-scale samples at every crossing, and the THD, gain, trim
+and crossing-margin rows hold there.
 
 `make gains` gives the gain of a nine-level staircase at every code at
 typ, slow_cold and fast_hot (datasheet, section 6). In range 1 every code
 converts the whole range at the three corners. In range 2 codes 001 to 111
 do, and code 000 loses output edges at all three, so at fast_hot, where
 the search picks 010, the only converting code on the high-gain side is
-001 (674.5 ps/V).
+001 (673.5 ps/V).
 
 ### 2.2 Charging path
 
@@ -207,10 +203,10 @@ The design-review runs are make targets outside CI, recorded in
 
 ## 5. Bench run time
 
-The clean-clone CI run of commit b7639d0 took 30.6 minutes on 8 cores and
-188.5 CPU minutes (the `time` line that `.ci/run` prints), with nothing
-else running. On 2 cores that is at least 94 minutes, and on a machine 1.7
-times slower about 160, past the 120 that a CI run may take (listed). The
+The clean-clone CI run of commit fa4d1a7 took 30.2 minutes on 8 cores and
+185.4 CPU minutes (the `time` line that `.ci/run` prints), with nothing
+else running. On 2 cores that is at least 93 minutes, and on a machine 1.7
+times slower about 158, past the 120 that a CI run may take (listed). The
 clean-clone CI run of 1644d34, whose benches were the same but for the
 output buffer, took 442 CPU minutes on the machine of that session, so
 the CPU minutes of one run move by more than 2 to 1 between machines.
@@ -219,28 +215,27 @@ the CPU minutes of one run move by more than 2 to 1 between machines.
 planted faults. The seconds are each run folder's span, which on one
 ngspice thread stand for its CPU seconds less the contention of 8 runs at
 once, and the Newton iterations are those that ngspice logged, which do
-not follow the machine. The core bench's deck prints no count. All of CI
-came to 4.77 million Newton iterations, against the 3.0 million of the
-plan's budget (listed). The model bench with its transistor records
-(`make model`, about 0.95 million iterations on the previous charging
-path) is not in CI.
+not follow the machine. All of CI came to 4.91 million Newton iterations,
+against the 3.0 million of the plan's budget (listed). The model bench
+with its transistor records (`make model`, about 0.95 million iterations
+on the previous charging path) is not in CI.
 
 | Bench | Runs | Mean seconds a run, by corner | Seconds in all | Newton iterations in all |
 |---|---|---|---|---|
-| fault c2_y_side model_blocks | 1 | typ 330 | 330 | 245350 |
-| fault trim_msb_half trim_range | 3 | fast_hot 175, slow_cold 161, typ 168 | 504 | 233493 |
-| lazyslope convert500_r1 | 1 | typ 463 | 463 | 210938 |
-| lazyslope convert500_r2 | 1 | typ 455 | 455 | 208323 |
-| lazyslope convert_r1 | 3 | fast_hot 689, slow_cold 694, typ 680 | 2063 | 856338 |
-| lazyslope convert_r2 | 3 | fast_hot 650, slow_cold 693, typ 676 | 2019 | 841433 |
-| lazyslope model_blocks | 1 | typ 334 | 334 | 248314 |
-| lazyslope offset | 30 | typ 33 | 1004 | 398945 |
-| lazyslope startup | 3 | fast_hot 185, slow_cold 171, typ 181 | 538 | 221466 |
-| lazyslope trim_range | 3 | fast_hot 195, slow_cold 173, typ 187 | 555 | 233050 |
-| lazyslope trim_search | 15 | fast_hot 177, slow_cold 178, typ 177 | 2662 | 1023718 |
-| stress stress | 1 | fast_hot 159 | 159 | 48141 |
-| vtc_core core | 3 | fast_hot 94, slow_cold 71, typ 81 | 246 |  |
-| all | | | 11332 | 4769509 and 3 runs that logged no count |
+| fault c2_y_side model_blocks | 1 | typ 327 | 327 | 245455 |
+| fault trim_msb_half trim_range | 3 | fast_hot 177, slow_cold 178, typ 178 | 533 | 233024 |
+| lazyslope convert500_r1 | 1 | typ 476 | 476 | 210772 |
+| lazyslope convert500_r2 | 1 | typ 470 | 470 | 209405 |
+| lazyslope convert_r1 | 3 | fast_hot 678, slow_cold 689, typ 672 | 2039 | 856292 |
+| lazyslope convert_r2 | 3 | fast_hot 653, slow_cold 680, typ 680 | 2013 | 842272 |
+| lazyslope model_blocks | 1 | typ 341 | 341 | 249661 |
+| lazyslope offset | 30 | typ 34 | 1023 | 400088 |
+| lazyslope startup | 3 | fast_hot 187, slow_cold 183, typ 181 | 550 | 222117 |
+| lazyslope trim_range | 3 | fast_hot 193, slow_cold 173, typ 184 | 550 | 233067 |
+| lazyslope trim_search | 15 | fast_hot 165, slow_cold 154, typ 161 | 2400 | 1025077 |
+| stress stress | 1 | fast_hot 155 | 155 | 48265 |
+| vtc_core core | 3 | fast_hot 78, slow_cold 94, typ 88 | 260 | 131188 |
+| all | | | 11138 | 4906683 |
 
 ## 6. Open items
 
@@ -249,7 +244,8 @@ Every row missed on the extracted core is listed with its figure in
 row of the specification is met at the three corners on the extracted core
 except the model rows, which `make model` judges outside CI and which were
 not rerun on the steering cell, and the stretch row thd_500_r2. At the
-crossings gain_r2 misses at slow_hot. The range ratio, which spreads about 3% over the corners, is
+seven crossings every row holds but power, which the specification states
+at typ. The range ratio, which spreads about 2% over the corners, is
 listed, and so are the third review's findings on the output edge, the
 start from zero, power and CI's size.
 
