@@ -577,13 +577,11 @@ review, each in at most 40 words.
      - Covered by
    * - L1
      - high
-     - Range 2 lost conversions at ss, 1.08 V, -40 C with bcs passives:
-       the ramp outlasted PH2.
-     - PH2 ends on a delayed clock, the sensing chain and the output reset
-       are faster, and a 2 um Y reset clears the last sample in the shorter
-       PH1 (failure notes, section 8).
-     - function_r2, crossing_margin_r1 and crossing_margin_r2 (CI);
-       ``make crossings``.
+     - Range 2 lost conversions at ss, 1.08 V, -40 C, bcs: the ramp
+       outlasted PH2.
+     - Later PH2 end, faster sensing and output reset, 2 um Y reset
+       (failure notes, section 8).
+     - function_r2, crossing_margin rows (CI); ``make crossings``.
    * - L2
      - medium
      - The datasheet let a trim code be held over supply and temperature,
